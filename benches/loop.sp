@@ -16,9 +16,9 @@ xep sp inp electrode
 xen sn inn electrode
 
 * blocks, loop opened at the OTA output for AC only
-xnet  inp inn sum_p sum_n out shifted vref 0     input_network
+xnet  vdd 0 inp inn sum_p sum_n out shifted vref ipr ipr input_network
 xota  vdd 0 sum_p sum_n drive shifted vbp vbpc vbn vbnc ota
-xbias vdd 0 ibias vbp vbpc vbn vbnc              bias_mirror
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr          bias_mirror
 xref  vdd 0 vbn vref                             reference
 
 * Tian probe: series voltage, then shunt current

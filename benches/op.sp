@@ -15,17 +15,21 @@ vsp sp 0 dc 25m
 vsn sn 0 dc -25m
 xep sp inp electrode
 xen sn inn electrode
-xnet  inp inn sum_p sum_n out shifted vref 0     input_network
+xnet  vdd 0 inp inn sum_p sum_n out shifted vref ipr ipr input_network
 vgp   sum_p gate_p 0
 vgn   sum_n gate_n 0
 xota  vdd 0 gate_p gate_n ota_out shifted vbp vbpc vbn vbnc ota
 vload ota_out out 0
-xbias vdd 0 ibias vbp vbpc vbn vbnc              bias_mirror
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr_feed     bias_mirror
+vipr  ipr_feed ipr 0
+
+* thermal voltage
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 xref  vdd 0 vbn vref                             reference
 xadc  out adc_cap
 
 * open loop, output servoed to vmid + delta below 1 mHz
-xbias2 vdd 0 ibias2 vbp2 vbpc2 vbn2 vbnc2                         bias_mirror
+xbias2 vdd 0 ibias2 vbp2 vbpc2 vbn2 vbnc2 ipr2                    bias_mirror
 xref2  vdd 0 vbn2 vref2                                           reference
 xota2  vdd 0 vref2 open_n open_out open_shift vbp2 vbpc2 vbn2 vbnc2 ota
 xadc2  open_out adc_cap
@@ -48,6 +52,7 @@ let tail_vsd_v  = v(vdd) - v(xota.tail)
 let gate_p_pa   = i(vgp) * 1e12
 let gate_n_pa   = i(vgn) * 1e12
 let out_load_pa = i(vload) * 1e12
+let pr_device_ps = i(vipr) / 200 / v(thermal) * 1e12
 echo "sum_p_fa = $&sum_p_fa"
 echo "sum_n_fa = $&sum_n_fa"
 echo "offset_mv = $&offset_mv"
@@ -58,6 +63,7 @@ echo "tail_vsd_v = $&tail_vsd_v"
 echo "gate_p_pa = $&gate_p_pa"
 echo "gate_n_pa = $&gate_n_pa"
 echo "out_load_pa = $&out_load_pa"
+echo "pr_device_ps = $&pr_device_ps"
 
 * open-loop gain at 1 Hz, output from vmid - 0.2 V to vmid + 0.2 V
 set worst = 1000

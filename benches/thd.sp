@@ -23,8 +23,18 @@ xadc out adc_cap
 .control
 set wr_singlescale
 set wr_vecnames
-save out
-tran 10u 75m 0 10u
+save out xdut.xref.vmid
+tran 20u 0.55 0 20u
 wrdata waveform.txt v(out)
+
+* The stacks rectify the swing, so the output mean settles with the
+* high-pass time constant (0.27 s at the lowest corner).
+meas tran out_mean avg v(out) from=0.5 to=0.55
+meas tran out_peak max v(out) from=0.5 to=0.55
+meas tran vmid_end find v(xdut.xref.vmid) at=0.55
+let offset_mv = (out_mean - vmid_end) * 1000
+let peak_mv = (out_peak - vmid_end) * 1000
+echo "offset_mv = $&offset_mv"
+echo "peak_mv = $&peak_mv"
 .endc
 .end

@@ -9,8 +9,10 @@ MOOBIA design notes
 ---------------------
 
 Each failure met while the first circuit was built is listed below with its
-cause and its fix. Figures are from the schematic, run with ``signoff sim``
-on the bench and corner named.
+cause and its fix. Figures in this section are from that first circuit, with
+its MOS-bipolar stacks, on the schematic, run with ``signoff sim`` on the
+bench and corner named. Section 3 covers the controlled stacks that replaced
+them.
 
 1.1 Operating point of the pseudo-resistor stacks
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -28,7 +30,8 @@ solution. The same closed loop with 1.7 TOhm resistors in place of the stacks
 converges.
 
 Fix: every bench ties each stack node to the stack's far end for the
-operating point only. The AC and noise benches use a 1e30 H inductor
+operating point only. The controlled stacks keep the pins, although their
+devices now carry 14 pS to 21 pS. The AC and noise benches use a 1e30 H inductor
 (``benches/pins_ac.inc``), which is open above 1e-12 Hz. The transient
 benches use a switch that opens within 1 ns (``benches/pins_tran.inc``),
 because the inductor makes the transient matrix singular. Both files are
@@ -109,149 +112,360 @@ ripple at 50 Hz reaches the signal path through the OTA, not the reference
 2. Hazard runs
 --------------
 
-The runs below cover the hazards of the plan. Each was made on the schematic
-with ``signoff sim signoff/moobia.toml BENCH --corner CORNER`` (or
-``signoff/crossings.toml`` for the crossing corners), one bench at one corner,
-except where a section says otherwise.
+The runs below cover the hazards of the plan for the current circuit. Unless
+a section says otherwise, each figure is from ``signoff run
+signoff/moobia.toml`` (or ``signoff/crossings.toml`` for the crossing
+corners), with the OTA drawn and extracted and the other blocks schematic.
 
 2.1 Operating point at every corner
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The op bench gave the figures below. The summing-node currents are the
 currents in the operating-point pins (section 1.1), so they are the net DC
-current that the stacks would carry. The gate currents are read by ammeters
-between each summing node and the OTA input.
+current that the stacks would carry.
 
 =============================================  ========  ========  ========  ========
 Figure                                         tt        ss_cold   ss_hot    ff_hot
 =============================================  ========  ========  ========  ========
-Current into sum_p (fA)                        0.38      -1.22     -0.49     -2.97
-Current into sum_n (fA)                        1.24      -0.18     -0.49     -0.86
-Input gate current, sum_p side (fA)            0.26      -0.59     -0.23     -0.37
-Input gate current, sum_n side (fA)            0.28      -0.30     -0.25     -0.87
-Input offset held by the loop (mV)             -0.075    -0.029    -0.046    -0.918
-Output rest level against vmid (mV)            -0.088    -0.034    -0.055    -1.064
-vmid / vdd                                     0.5000    0.5000    0.5000    0.5000
-Vshift (V)                                     0.360     0.393     0.376     0.323
-Tail source-drain voltage (V)                  0.394     0.276     0.372     0.537
-DC current drawn from the OTA output (pA)      0.0000    0.0000    0.0000    0.0000
-Open-loop gain at vmid (dB)                    108.0     109.0     102.1     101.5
-Least open-loop gain, vmid +/- 0.2 V (dB)      105.4     95.9      92.9      100.1
+Current into sum_p (fA)                        0.16      -0.42     -0.13     -0.03
+Current into sum_n (fA)                        -0.12     -0.05     -0.21     -0.47
+Input offset held by the loop (mV)             -0.073    -0.028    -0.046    -0.908
+Output rest level against vmid (mV)            1.26      0.49      0.64      2.13
+Vshift (V)                                     0.359     0.392     0.375     0.320
+Tail source-drain voltage (V)                  0.393     0.276     0.371     0.534
+Stack device conductance (pS)                  16.8      20.8      15.4      13.6
+Open-loop gain at vmid (dB)                    108.1     109.1     102.2     102.0
+Least open-loop gain, vmid +/- 0.2 V (dB)      105.5     96.0      92.9      100.9
 =============================================  ========  ========  ========  ========
 
-Every figure holds its budget of the architecture: Vshift lies within 0.21 V
-to 0.45 V and is 0.393 V at ss_cold, the output rests within 1.1 mV of vmid,
-the tail keeps 0.276 V at ss_cold against the 0.19 V that saturation and the
-common-mode room need, and the open-loop gain stays above 76 dB. The gate
-currents stay below 1 fA, because sg13_hv_pmos has no gate tunnelling in the
-kit.
+Every figure holds its budget of the architecture. The output rests within
+2.2 mV of vmid, the tail keeps 0.276 V at ss_cold against the 0.19 V that
+saturation and the common-mode room need, and the open-loop gain stays above
+76 dB.
 
 2.2 High-pass corner and gmin
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The ac deck of ff_hot was copied from its ``signoff sim`` run folder and run
-with ngspice directly, once with the configured gmin of 1e-15 S and once with
-1e-12 S in its ``.option`` line. Both give a high-pass corner of 0.4299 Hz.
-The op deck of tt, run the same way with gmin at 1e-15 S and at 1e-9 S,
-gives pin currents within 2% of each other, so gmin does not reach these
-nodes in the sign-off decks. In a one-device deck swept with ``dc``, by
-contrast, gmin does appear from the device's terminal to ground. A second AC
-run inside the ac bench with ``option gmin=1e-12`` was tried first and
-removed, because an ``option`` command after the operating point changed
-nothing in these decks.
-
-The ac bench gives 0.4299 Hz at ff_hot (0.427 Hz to 0.440 Hz over the 20
-mismatch samples), 0.055 Hz at tt (0.0035 Hz to 0.011 Hz over the samples),
-0.012 Hz to 0.015 Hz at ss_hot and 0.1 uHz to 0.14 mHz at ss_cold. At ss_cold
-a stack exceeds 1e17 Ohm and its current is near the simulator's resolution,
-so the ss_cold figure is an estimate. Well leakage to the substrate is not in
-the PSP model (hazard 4), so every corner at 70 C is simulated without it.
+The ac bench gives 0.63 Hz to 0.82 Hz at tt over the 20 mismatch samples
+(0.737 Hz without mismatch, ``signoff sim ... --samples 0``), 0.69 Hz to
+0.92 Hz at ss_cold, 0.52 Hz to 0.65 Hz at ss_hot and 0.58 Hz to 0.74 Hz at
+ff_hot. The peaking above the 40 Hz gain is at most 0.02 dB. The corner does
+not move when gmin falls from 1e-15 S to 1e-16 S (section 3.3).
 
 2.3 Phase margin
 ^^^^^^^^^^^^^^^^
 
-The loop bench opens the loop at the OTA output with a Tian probe, once with
-the ADC's track switch closed and once with it open and the ADC capacitor
-reset. The table below gives the phase margin and crossover frequency.
+The loop bench opens the amplifier's loop at the OTA output with a Tian
+probe, once with the ADC's track switch closed and once with it open and the
+ADC capacitor reset. The margin is 78.8 deg and 72.4 deg at tt, and at least
+77.5 deg closed and 70.5 deg open (ff_hot) at every corner. The replica loop
+has 82.0 deg to 88.8 deg at the locked corners and at least 73.0 deg at the
+crossing corners (fs_cold).
 
-==========  ======================  ======================
-Corner      Switch closed           Switch open
-==========  ======================  ======================
-tt          79.6 deg at 12.6 kHz    73.3 deg at 19.9 kHz
-ss_cold     80.5 deg at 12.4 kHz    74.5 deg at 19.7 kHz
-ss_hot      81.0 deg at 9.9 kHz     75.4 deg at 15.8 kHz
-ff_hot      78.4 deg at 12.2 kHz    71.4 deg at 19.1 kHz
-==========  ======================  ======================
+2.4 Noise
+^^^^^^^^^
 
-2.4 Noise contributors
-^^^^^^^^^^^^^^^^^^^^^^
-
-The noise bench prints the five largest device contributions, referred to the
-input and integrated from 1 Hz to 250 Hz. At tt and at ff_hot the four
-sg13_hv_pmos pair devices lead with 1.01 uVrms and 1.05 uVrms each, followed
-by the top device of the PMOS output mirror stack (xpo3) with 0.50 uVrms and
-0.51 uVrms. The total is 2.50 uVrms at tt and 3.24 uVrms at
-ff_hot, against the 4 uVrms of the specification.
-
-Folded by an ideal sampler, the in-band noise (1 Hz to 250 Hz, input-referred)
-is 5.71 uVrms at 1 kS/s and 3.51 uVrms at 4 kS/s at tt, and 6.81 uVrms and
-4.31 uVrms at ff_hot. These are estimates from ``.noise``, counting images up
-to 2 MHz.
+The input-referred noise from 1 Hz to 250 Hz is 2.92 uVrms at tt and
+3.22 uVrms at ff_hot, against the 4 uVrms of the specification. Folded by an
+ideal sampler, the in-band noise is 5.78 uVrms at 1 kS/s and 3.72 uVrms at
+4 kS/s at tt, and 6.69 uVrms and 4.22 uVrms at ff_hot. These are estimates
+from ``.noise``, counting images up to 2 MHz.
 
 2.5 Crossing corners
 ^^^^^^^^^^^^^^^^^^^^
 
-``signoff/crossings.toml`` runs the op and thd benches at the crossings that
-the locked corners leave out, with rows on the architecture's budgets. Fast
-NMOS with slow PMOS at 1.08 V and 0 C (fs_cold) is the worst case for the tail:
-Vshift falls to 0.341 V and the tail keeps 0.250 V, above the 0.19 V row. The
-reverse (sf_cold) keeps 0.334 V. The least open-loop gain over the swing is
-90.3 dB at ff, 1.08 V, 70 C, and THD is at most 0.056% at these corners.
+``signoff/crossings.toml`` runs the op, replica and THD benches at the
+crossings that the locked corners leave out, with rows on the architecture's
+budgets. Fast NMOS with slow PMOS at 1.08 V and 0 C (fs_cold) is the worst
+case for the tail, which keeps 0.250 V against the 0.19 V row, and for the
+replica loop, whose margin falls to 73.0 deg.
 
 2.6 Supply rejection
 ^^^^^^^^^^^^^^^^^^^^
 
-The first bias mirror made vbpc and vbnc from rhigh dividers, so both followed
-fixed fractions of vdd, while the output PMOS cascode's booster holds its
-stack one source-gate voltage below vdd. The two PMOS stacks then saw
-different source-drain ripple, and 1 V of 50 Hz ripple gave 4.4 mV across the
-OTA's inputs at ss_hot. The input-referred rejection was 46.3 dB at ss_hot and
-55.2 dB at ss_cold against the 60 dB stretch row. vbpc now comes from a copy
-of the booster and cascode, and vbnc from a wide-swing replica fed from vbp.
-The rejection is 88.7 dB at tt, 90.5 dB at ss_cold, 93.2 dB at ss_hot and
-80.7 dB at ff_hot.
+The input-referred rejection at 50 Hz is 82.7 dB at tt and at least 81.5 dB
+(ss_cold). The replica loop's capacitor returns to vdd (section 3.4), which
+the rejection figure includes.
 
-2.7 Electrode drift
-^^^^^^^^^^^^^^^^^^^
-
-``make drift`` runs two seconds of a 5 mV/s differential electrode drift
-(``benches/drift.sp``, ``records/records.toml``, outside CI). The output
-leaves vmid +/- 0.2 V after 0.41 s at tt and 0.40 s at ss_cold and then
-rails. At ff_hot it moves by 178 mV in the two seconds. The stack at tt and
-ss_cold cannot carry the 0.1 pA that the drift pushes through Cin without
-more than 0.2 V across it. No circuit fix is built yet, and the case is listed
-in signoff/pending as drift_record.
-
-2.8 Noise efficiency factor
+2.7 Noise efficiency factor
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The noise efficiency factor is 6.83 at tt against the stretch target of 5
-(noise bench, 1 Hz to the 16.0 kHz low-pass corner). The input pair carries
-4 uA of the 11.3 uA drawn. The rest feeds the output branches, the bias
-mirror with its 1 uA input and the reference, so the factor cannot reach 5
-within the architecture's current budget without a larger share for the pair.
+The noise efficiency factor is 7.03 at tt against the stretch target of 5
+(noise bench, 1 Hz to the low-pass corner). The input pair carries 4 uA of
+the 11.37 uA drawn. The rest feeds the output branches, the bias mirror with
+its 1 uA input and the reference, so the factor cannot reach 5 within the
+architecture's current budget without a larger share for the pair.
 
-2.9 Low-frequency peaking at tt
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+2.8 First-cut stacks
+^^^^^^^^^^^^^^^^^^^^
 
-The nominal tt response peaks 5.6 dB above the 40 Hz gain near 0.09 Hz (ac
-bench, ``--samples 0``). Changing the pins from 1e30 H to 1e24 H or 1e36 H
-does not move the peak, and replacing PR_p by a linear 6.6 TOhm resistor keeps
-it. Replacing PR_n by the same resistor removes it (0.105 Hz corner, no
-peaking), also with 3 fF or 20 fF across the resistor. These three checks were
-run with ngspice directly on copies of the ac deck. The 20 mismatch samples
-at tt, which use the kit's mismatch libraries, give corners of 3.5 mHz to
-11 mHz and at most 0.024 dB of peaking, so the nominal corner lies outside
-the sampled range. The cause is not understood yet. No row depends on it,
-but it bears on the settling after an electrode step, which is listed as
-step_recovery in signoff/pending.
+The first cut's MOS-bipolar stacks gave a high-pass corner of 0.44 Hz at
+ff_hot, 0.0035 Hz to 0.011 Hz over the samples at tt and about 0.1 uHz at
+ss_cold. Its nominal tt corner (0.055 Hz, with 5.6 dB of peaking) lay ten
+times above its samples, because sixteen of the PSP model's 1e-15 S channel
+conductances in series with Cf give 0.050 Hz. A 5 mV/s drift left the linear
+range within 0.41 s at tt and 0.40 s at ss_cold. These runs are kept as the
+record of what the controlled stacks replaced.
+
+3. Controlled pseudo-resistors
+------------------------------
+
+The first cut's stacks conducted by leakage, so the high-pass corner ran from
+0.44 Hz at ff_hot to about 0.1 uHz at ss_cold. Each stack is now a series of
+eight pairs of sg13_hv_nmos devices whose gates are driven, and a replica
+loop sets the forward current of every stack device to a fixed fraction of a
+reference current derived from the 1 uA bench current.
+
+3.1 Structure
+^^^^^^^^^^^^^
+
+Each pair is two sg13_hv_nmos devices (W/L 0.3 um / 10 um) sharing a middle
+node. A sg13_hv_pmos source follower (10 um / 0.5 um) with its gate on the
+middle node and its well on its own source drives both gates, so the pair's
+gate-source voltage stays at the follower's source-gate voltage as the node
+moves. Each follower is fed from vdd by a sg13_lv_pmos unit (1 um / 10 um)
+on the line vpr, and carries 0.25 nA (fs_cold) to 3.8 nA (sf_cold).
+
+The replica is 200 stack devices in parallel (one device of 200 fingers)
+with its source at vref and its gate driven by a copy of the follower. The
+bias mirror sources the reference current ipr into its drain. The drain
+drives a weak sg13_hv_nmos (xctl) whose source is vref, and its current sets
+vpr through a diode, so the loop raises the follower current until the
+replica carries ipr. Every stack device then conducts ipr/200 forward, and
+its small-signal conductance is that current over UT. Threshold, process and
+the follower's own characteristics cancel, because the loop measures them.
+A 2 pF cap_cmim from the replica drain to vref is the loop's dominant pole.
+The block brings xctl's gate out as the port ctl, which the top level ties
+to ipr, so that a testbench can open the loop there (``benches/replica.sp``).
+
+The bias mirror makes ipr (87 pA) by unit ratios alone. Four vbn units in
+series sink about 40 nA from a diode of 58 sg13_lv_pmos units, and a series
+stack of eight units of the same device sources the output. The current is
+constant, so the conductance follows 1/UT (1.26 times from 70 C to 0 C).
+
+3.2 Structures rejected
+^^^^^^^^^^^^^^^^^^^^^^^
+
+``tools/pr_sizing.py`` prints the one-device figures below at the four
+locked corners. The structures that the plan named were rejected for these
+reasons.
+
+============================================  ======  ========  ========  ========
+Figure                                        tt      ss_cold   ss_hot    ff_hot
+============================================  ======  ========  ========  ========
+Stack device at VGS 0.4 V, source 0.25 V      2.44    0.103     7.77      78.7
+(pA)
+Stack device at VGS 0.4 V, source 0.45 V      0.44    0.0152    1.61      18.2
+(pA)
+Follower source-gate voltage at 1 nA (V)      0.413   0.518     0.371     0.272
+Thin-oxide PMOS 1 um / 1 um gate current at   118     23.4      39.7      685
+VSG 0.2 V (fA)
+Thick PMOS 1 um / 1 um source-gate voltage    0.139   0.272     0.047     -0.051
+for 0.35 pA (V)
+n-well of 9 um2 at 0.3 V reverse (fA)         2.31    1.25      157       157
+============================================  ======  ========  ========  ========
+
+PMOS pairs with their wells on the stack nodes, as in the first cut, fail on
+well leakage. The kit's ddnwpsub diode of the smallest well leaks 157 fA at
+70 C, about half the forward current of a stack device. With a well on every
+second node the stack could not carry its own leakage, and the leakage drop
+would exceed the 10 mV budget tenfold.
+
+A thin-oxide stack device fails on gate current. Any gate drive other than
+zero puts 24 fA to 690 fA per um2 of gate into the stack nodes, against a
+summed budget of about 1 fA a node.
+
+A thick-oxide PMOS stack needs its gate 0.27 V below its source at ss_cold
+for W/L of 1, while vref sits at 0.147 V there. A wider device lowers that
+by about 60 mV a decade, and no size keeps the gate above vss at ss_cold
+while the loop still reaches ff_hot, where the gate must sit above the
+source.
+
+One gate bias for the whole stack from a replica at vref puts the output
+swing into the gate-source voltage of the devices near shifted. For 0.2 V
+that is a factor of 300 in their current, so the stack is strongly
+nonlinear.
+
+The resistive T-network divides the swing by K but raises the stack's
+current noise by the square root of K. With K of 6 the noise row fails.
+
+The chosen NMOS stack has no well on any stack node. Its substrate junctions
+leak only the PSP model's junction current, and the summing-node currents of
+the op bench stay below 0.4 fA at every corner. Its weakness is the body
+effect: the stack device's current falls 5.5 times when its source rises
+from 0.25 V to 0.45 V at a fixed gate-source voltage (first two rows), and
+the followers do not follow that (section 3.4).
+
+3.3 First sizing against the budgets
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table below compares the circuit with each budget of the plan. The
+figures are from ``signoff run signoff/moobia.toml`` (ac with 20 mismatch
+samples, op, replica, step, power_up and drift benches), with the OTA drawn
+and extracted.
+
+==========================================  ====================  ==========================
+Budget                                      Limit                 Figure
+==========================================  ====================  ==========================
+High-pass corner, every corner, 20 samples  0.45 Hz to 1.0 Hz     0.521 Hz (ss_hot) to
+                                                                  0.919 Hz (ss_cold)
+Stack device conductance (op bench)         at least 0.1 pS       13.6 pS (ff_hot) to
+                                                                  20.8 pS (ss_cold)
+Leakage drop, output against vmid           at most 10 mV         2.1 mV (ff_hot)
+(op bench)
+Summing-node offset against vref (op)       within 60 mV          0.91 mV (ff_hot)
+Reference current ipr                       at most 0.2 uA        87 pA, with 40 nA for
+                                                                  the divider and at most
+                                                                  68 nA of followers
+PR_p against PR_n                           ratio 0.7 to 1.3      copies on one vpr line;
+                                                                  power-up settles in 9.4 s
+Follower source headroom at ss_cold         0.1 V                 0.32 V at vref + 0.2 V
+Drift current at 0.2 V across PR_n          at least 0.11 pA      about 93 fA in the weak
+                                                                  direction (section 3.4)
+==========================================  ====================  ==========================
+
+The high-pass corner with gmin at 1e-15 S and at 1e-16 S is 0.8246 Hz at
+both values at ss_cold and 0.6723 Hz at both at ff_hot, equal to five digits
+(a copy of the nominal ac deck run with ngspice directly, gmin changed in its
+header, schematic OTA).
+
+3.4 Failures and fixes
+^^^^^^^^^^^^^^^^^^^^^^
+
+**Reference ratio.** The first ipr mirror took one 1.6 um finger from the
+vbp diode's 8 um fingers, and its two ratios used devices of different
+lengths. ipr came out 79 pA at tt and 124 pA at ff_hot, which put the ff_hot
+corner at 1.13 Hz. Every ratio now uses one unit device, in parallel or in
+series, and ipr spans 85 pA to 98 pA over the corners.
+
+**Replica out of saturation at ff_hot.** With xctl's source at vss, the loop
+could not lower the follower current far enough at ff_hot, and the replica
+drain fell to 33 mV above vref. The replica then carried ipr at about two
+thirds of its forward current, and the corner rose to 1.0 Hz. xctl's source
+is now vref, so the drain sits 0.45 V to 0.57 V above vref.
+
+**Operating point in mismatch samples.** Up to 7 of 20 samples at ss_cold
+failed the operating point (gmin and source stepping both failed), because
+the replica drain is a node of a few fS. The configurations add ``itl1=1000
+noopiter``, which starts from gmin stepping. The seven samples that had
+failed at tt and ss_cold then converged.
+
+**Well diodes.** signoff's netlist check does not accept the kit's ddnwpsub,
+and the kit's dantenna on the follower wells stopped the THD transient with
+a timestep failure at its internal node. No stack node is a well, so the
+follower wells carry no diode in the schematic. Their leakage (157 fA at
+70 C) is supplied by followers that carry 0.1 nA to 5 nA.
+
+**Drift and the body effect.** A 5 mV/s differential drift over 2 s moved
+the output by 215 mV at tt and 292 mV at ss_hot (drift bench), against
+200 mV. The drift holds shifted about 0.11 V above sum_n, and the devices
+near shifted lose current to the body effect. Three fixes were tried.
+
+1. Every follower of a stack on one shared well, held one follower
+   source-gate voltage above shifted, raised the gates near sum_n as the
+   output rose. The drift fell to 93 mV to 124 mV, but at 40 Hz the same
+   coupling modulated the whole stack, and THD rose to 0.83% (ff_hot) to
+   1.90% (ss_cold).
+2. The shared well held above the stack's middle node instead made the
+   drift worse (316 mV to 371 mV), because the followers near shifted then
+   lost body bias as well.
+3. The shared well above the node three quarters of the way to shifted gave
+   164 mV to 257 mV (257 mV at ss_hot), and the THD transient failed with a
+   timestep error at sum_n.
+
+The circuit keeps each follower's well on its own source, where THD is
+0.17% to 0.34%, and the drift row stays open with its figure. A fix needs the
+follower current of the pairs near shifted to track the slow level of
+shifted but not its 40 Hz swing, which a second replica at that end could
+do.
+
+**Replica loop oscillation.** With 4 um / 1 um followers the loop ran its
+followers at 28 pA to 385 pA, so the poles at vpr and at the replica gate sat
+near the crossover, and the loop settled into a relaxation oscillation of
+0.5 kHz to 1 kHz with phase margins of -29 deg to -50 deg (found in review,
+design review finding 23). The followers are now 10 um / 0.5 um, which needs
+ten times the current for the same source-gate voltage, and 2 pF on the
+replica drain makes that node dominant. ``benches/replica.sp`` opens the loop
+at ctl with 1e30 H and injects through 1e6 F. The margin is 81 deg to 86 deg
+at the locked corners, with the crossover at 125 Hz to 214 Hz.
+
+**Transient time steps.** The step bench failed with a timestep too small at
+sum_n on the second edge, and one transient of the dynamic-range search failed
+the same way at ss_cold. Tighter time-step control (``trtol=1``) passes both.
+It also changed the recovery after the step that clips the output high from
+0.41 s to 3.8 s at tt, so the looser control had been skipping the stack's
+slow tail. Every configuration now sets ``trtol=1``.
+
+**Rectification at 40 Hz.** The stack's current in the weak direction
+saturates near 93 fA, while the other direction carries five times more, so
+a 4 mVpp input at 40 Hz moves the output mean upward with the high-pass time
+constant (design review finding 25). After 1.2 s the mean sits 60 mV to
+75 mV above vmid and THD is 0.16% to 0.59% (0.59% at ss_cold), against
+0.17% to 0.34% at 75 ms (own 1.2 s copy of the THD deck, schematic OTA). The
+THD bench and the dynamic-range search now run 0.55 s, two high-pass time
+constants at the lowest corner, and take the last two periods. The THD bench
+prints the output mean and peak against vmid. A run of 1.05 s for every
+transient of the search took about 30 minutes a corner.
+
+**Power-up transient.** The 60 s power-up run stopped within 0.1 ms to
+13 ms at every corner with a time step too small, reported at ibias. The
+node named is not the cause. A first Newton iteration of one long step moved
+vpr and ipr far enough that the next put the stack gates near -90 V, and
+the PSP model, which has no voltage limiting in OSDI, overflowed. ngspice
+then retries the rejected step from the failed iterate, so every shorter
+retry started from NaN. Two things triggered it: the replica loop, which
+oscillated before it had its dominant pole, and the loop capacitor returned
+to vref, which let ipr charge from 87 pA for about 10 ms while the stack gates
+floated before the loop switched on in one step. The capacitor now returns
+to vdd, which is the same node in small signal, so ipr rises with the supply
+and the followers conduct from the start. The bench limits steps to 1 ms and
+to first order (``maxord=1``). A run then takes 74 s to 86 s of CPU a corner
+and settles within 7.7 s to 9.5 s at the six corners of the locked and
+crossing sets (own copies of the bench).
+
+**Phase margin past a full turn.** With the controlled stacks the loop gain
+rises from 1.4 at 1 Hz with +90 deg of phase, and its unwrapped phase passes
++180 deg near 50 Hz. ``moobia/loop.py`` then reported 432 deg for a 72 deg
+margin. The margin is now taken back into -180 deg to 180 deg, and
+``tests/test_loop.py`` turns a known loop by a full circle in both senses.
+
+4. OTA layout
+-------------
+
+The OTA is drawn by ``layout/ota.py`` (gdstk, with the kit's PCells made one
+at a time in KLayout) into ``build/layout/ota.gds``, 472.0 um by 149.6 um.
+The four input devices are split into halves in rows P N N P and N P P N with
+a dummy at each row end, inside their own tail well and ring. The NMOS load
+and mirror stacks form a 4 by 4 array whose rows alternate lp ln mn mp and
+mp mn ln lp, so the four stacks share one centroid. The PMOS mirror devices
+are split into halves ordered pd po po pd in every row.
+
+4.1 Failures and fixes
+^^^^^^^^^^^^^^^^^^^^^^
+
+**Latch-up rule LU.a.** The rings alone left the inner P+ devices of the
+input quad and the middle PMOS mirror rows more than 20 um from an NWell
+tie. NWell tie strips now cross the quad's middle channel and run between the
+second and third mirror rows, and the quad's ThickGateOx is split into one
+box per row so that the strip is not covered.
+
+**Metal1 space at the strip ends (M1.b).** The ring's Metal1 sits 0.1 um
+inside its Activ, while the strips' Metal1 stopped at the Activ edge and left
+a 0.1 um gap. The strips' Metal1 now reaches into the ring.
+
+**Wire loads against LVS.** signoff's LVS refused the schematic while it
+held the cparasitic wire loads, which cannot be drawn. The OTA schematic
+lost them, and every configuration now simulates the OTA extracted.
+
+**PCell cell name.** A wrapper cell named cmim collided with KLayout's
+variant cell of the same name, so it is named cap_out.
+
+4.2 Kit LVS deck
+^^^^^^^^^^^^^^^^
+
+``make lvs-kit`` runs the kit's KLayout LVS deck (``run_lvs.py``) on the
+drawn OTA. The deck reads CDL, and on ``ip/ota.spice`` as written it stops
+at the ``$`` comments ("Pin count mismatch") and sees no devices in ``x``
+lines. The target strips the comments and turns the kit devices into ``M``
+and ``C`` lines, and the deck then reports that the netlists match. The deck
+exits 0 on a mismatch too, so the target searches its log.

@@ -135,3 +135,101 @@ The table below lists them in the same form.
      - Crossing corners fs_cold and sf_cold with the tail and Vshift budgets
        as rows. The tail keeps 0.250 V at fs_cold and 0.334 V at sf_cold
      - crossings tail and vshift rows at fs_cold and sf_cold
+
+3. Findings on the controlled pseudo-resistors
+----------------------------------------------
+
+The plan's revision for controlled pseudo-resistors was reviewed before it
+was built. The table below lists those findings with the run or test that
+now covers each. Every run named is part of CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The simulator's gmin across well diodes swamps the stack current
+     - serious
+     - No stack node is a well, because the stacks are sg13_hv_nmos in the
+       substrate. Every configuration keeps gmin at 1e-15 S
+     - a copy of the ac deck at ss_cold and ff_hot with gmin at 1e-15 S and
+       1e-16 S, the same corner to five digits (design notes, section 3.3,
+       outside CI); pr_device row at every corner
+   * - 19
+     - A 0.4 Hz floor fails the step and drift rows
+     - serious
+     - Corner held between 0.45 Hz and 1.0 Hz by the replica loop
+     - hp_min and hp_corner rows with 20 samples; step_recovery row, both
+       step directions; drift row (open, see section 4)
+   * - 20
+     - A 0.2 pA current budget leaves no room under the 1 Hz ceiling
+     - serious
+     - Conductance set by a reference current, corner centred at 0.74 Hz at
+       tt
+     - hp_corner row with 20 samples at every corner
+   * - 21
+     - A per-node leakage budget allows 76 mV to 142 mV across one stack
+     - serious
+     - No wells on stack nodes, so the stack leaks only through substrate
+       junctions
+     - op bench (op_out, op_offset) at every corner
+   * - 22
+     - A PR_p up to twice slower than PR_n fails power-up
+     - serious
+     - PR_p is a copy of PR_n on the same vpr line and replica
+     - power_up row at every corner (9.4 s at worst)
+
+4. Findings on the chosen pseudo-resistor structure
+---------------------------------------------------
+
+The design note of the chosen structure (design notes, section 3) was given
+with the specification and the plan to a reviewer who had no part in it.
+The table below lists what it showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The replica loop oscillated at every corner, with phase margins of
+       -29 deg to -50 deg, because the followers ran at 28 pA to 385 pA and
+       their poles sat near the loop's crossover
+     - fatal
+     - Followers widened to W/L 20 (0.25 nA to 3.8 nA) and 2 pF from the
+       replica drain to vref as the dominant pole. The margin is 81 deg to
+       86 deg at the locked corners
+     - replica_stability row at every corner and at the crossing corners
+   * - 24
+     - In the direction where shifted rises above sum_n, the stack's
+       current saturates near 93 fA, below the 110 fA that the drift needs
+     - serious
+     - Three fixes tried (design notes, section 3.4), none kept
+     - drift row, open in signoff/pending with its figure
+   * - 25
+     - A 40 Hz swing is rectified by the same asymmetry, so the output mean
+       settles about 70 mV above vmid within 1 s
+     - serious
+     - The THD bench and the dynamic-range search run 0.55 s, two high-pass
+       time constants, before they measure, and print the offset and peak
+     - thd row, thd_offset and thd_peak figures, dynamic_range row
+   * - 26
+     - A step that clips the output high recovers in 4.7 s at ss_hot
+     - serious
+     - The step bench steps both ways and takes the slower recovery
+     - step_recovery row
+   * - 27
+     - The note gave follower currents of 1 nA to 5 nA and 0.18 V of
+       headroom, against 28 pA to 385 pA and 0.32 V in the circuit
+     - minor
+     - Note corrected with the new follower sizes
+     - design notes, section 3

@@ -2,7 +2,7 @@
 * bias_mirror.spice: cascode bias mirror from the bench current
 * ------------------------------------------------------------------------------
 
-.subckt bias_mirror vdd vss ibias vbp vbpc vbn vbnc
+.subckt bias_mirror vdd vss ibias vbp vbpc vbn vbnc ipr
 
 * ------------------------------------------------------------------------------
 * PMOS input diode
@@ -56,5 +56,16 @@ xdropn  ndrop vbnc  vss   vss sg13_lv_nmos w=0.5u l=24u ng=1   $ 0.2 uA, triode,
 xrbp    pdrop pdrop vdd   vdd sg13_lv_pmos w=100u l=2u  ng=10  $ gm/ID 31, 0.1 uA, booster replica
 xrepp   vbpc  vbpc  pdrop vdd sg13_lv_pmos w=10u  l=20u ng=1   $ gm/ID 20, 0.1 uA, cascode replica
 xsinkp  vbpc  vbn   vss   vss sg13_lv_nmos w=3u   l=30u ng=1   $ gm/ID 18, 0.1 uA, vbn unit
+
+* ------------------------------------------------------------------------------
+* Pseudo-resistor reference current
+* ------------------------------------------------------------------------------
+
+* The current is divided by unit ratios alone, so it follows the 1 uA bench
+* current at every corner. Four vbn units in series sink 40 nA, and a series
+* stack of eight diode units sources 1/464 of it into the replica.
+xiprn iprd vbn  vss  vss sg13_lv_nmos w=1u  l=40u ng=1    $ 4 vbn units in series, 40 nA
+xiprd iprd iprd vdd  vdd sg13_lv_pmos w=116u l=10u ng=58  $ 58 units, 0.7 nA each
+xipro ipr  iprd vdd  vdd sg13_lv_pmos w=2u  l=80u ng=1    $ 8 units in series, 87 pA
 
 .ends bias_mirror

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* input_network.spice: input and feedback capacitors, pseudo-resistors
+* input_network.spice: input capacitors and controlled pseudo-resistors
 * ------------------------------------------------------------------------------
 
-.subckt input_network inp inn sum_p sum_n out shifted vref vss
+.subckt input_network vdd vss inp inn sum_p sum_n out shifted vref ipr ctl
 
 * ------------------------------------------------------------------------------
 * Input capacitors
@@ -31,26 +31,51 @@ xcfp sum_p vss   cap_cmim w=11.5u l=11.5u  $ 200 fF, balances the inverting side
 * Pseudo-resistor from sum_n to shifted
 * ------------------------------------------------------------------------------
 
-* Eight pairs of minimum width and 120 um length give 1.7 TOhm and a 0.5 Hz
-* corner at ff_hot. Each pair sees at most 25 mV of the 0.2 V output swing, so
-* the small-signal resistance moves by less than 3%.
+* Eight pairs of sg13_hv_nmos in the substrate. No stack node is a well,
+* because an n-well leaks about 0.16 pA into the substrate at 70 C, half the
+* forward current of a device. Each pair's gate sits one follower
+* source-gate voltage above its middle node. The body effect still lowers
+* the current of pairs that sit high in the swing, by 5.5 times for 0.2 V.
 
-xprn1a sum_n   sum_n   prnm1   prnm1   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn1b prn1    prn1    prnm1   prnm1   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn2a prn1    prn1    prnm2   prnm2   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn2b prn2    prn2    prnm2   prnm2   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn3a prn2    prn2    prnm3   prnm3   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn3b prn3    prn3    prnm3   prnm3   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn4a prn3    prn3    prnm4   prnm4   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn4b prn4    prn4    prnm4   prnm4   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn5a prn4    prn4    prnm5   prnm5   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn5b prn5    prn5    prnm5   prnm5   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn6a prn5    prn5    prnm6   prnm6   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn6b prn6    prn6    prnm6   prnm6   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn7a prn6    prn6    prnm7   prnm7   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn7b prn7    prn7    prnm7   prnm7   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn8a prn7    prn7    prnm8   prnm8   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprn8b shifted shifted prnm8   prnm8   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
+xprn1a sum_n   prng1 prnm1 vss   sg13_hv_nmos w=0.3u l=10u ng=1   $ 17 pS at tt, thick oxide for no gate current
+xprn1b prnn1   prng1 prnm1 vss   sg13_hv_nmos w=0.3u l=10u ng=1   $ replica unit
+xprnf1 vss     prnm1 prng1 prng1 sg13_hv_pmos w=10u  l=0.5u ng=1   $ follower, 0.25 nA to 4 nA
+xprns1 prng1   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1   $ vpr unit
+
+xprn2a prnn1   prng2 prnm2 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn2b prnn2   prng2 prnm2 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf2 vss     prnm2 prng2 prng2 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns2 prng2   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn3a prnn2   prng3 prnm3 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn3b prnn3   prng3 prnm3 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf3 vss     prnm3 prng3 prng3 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns3 prng3   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn4a prnn3   prng4 prnm4 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn4b prnn4   prng4 prnm4 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf4 vss     prnm4 prng4 prng4 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns4 prng4   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn5a prnn4   prng5 prnm5 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn5b prnn5   prng5 prnm5 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf5 vss     prnm5 prng5 prng5 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns5 prng5   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn6a prnn5   prng6 prnm6 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn6b prnn6   prng6 prnm6 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf6 vss     prnm6 prng6 prng6 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns6 prng6   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn7a prnn6   prng7 prnm7 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn7b prnn7   prng7 prnm7 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf7 vss     prnm7 prng7 prng7 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns7 prng7   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprn8a prnn7   prng8 prnm8 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprn8b shifted prng8 prnm8 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprnf8 vss     prnm8 prng8 prng8 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprns8 prng8   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
 
 * ------------------------------------------------------------------------------
 * Pseudo-resistor from sum_p to vref
@@ -58,22 +83,67 @@ xprn8b shifted shifted prnm8   prnm8   sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 
 
 * copy of the inverting stack
 
-xprp1a sum_p sum_p prpm1 prpm1 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp1b prp1  prp1  prpm1 prpm1 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp2a prp1  prp1  prpm2 prpm2 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp2b prp2  prp2  prpm2 prpm2 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp3a prp2  prp2  prpm3 prpm3 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp3b prp3  prp3  prpm3 prpm3 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp4a prp3  prp3  prpm4 prpm4 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp4b prp4  prp4  prpm4 prpm4 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp5a prp4  prp4  prpm5 prpm5 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp5b prp5  prp5  prpm5 prpm5 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp6a prp5  prp5  prpm6 prpm6 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp6b prp6  prp6  prpm6 prpm6 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp7a prp6  prp6  prpm7 prpm7 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp7b prp7  prp7  prpm7 prpm7 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp8a prp7  prp7  prpm8 prpm8 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
-xprp8b vref  vref  prpm8 prpm8 sg13_lv_pmos w=0.15u l=120u ng=1  $ 0.11 pA at 25 mV, ff_hot
+xprp1a sum_p   prpg1 prpm1 vss   sg13_hv_nmos w=0.3u l=10u ng=1   $ 17 pS at tt, thick oxide for no gate current
+xprp1b prpn1   prpg1 prpm1 vss   sg13_hv_nmos w=0.3u l=10u ng=1   $ replica unit
+xprpf1 vss     prpm1 prpg1 prpg1 sg13_hv_pmos w=10u  l=0.5u ng=1   $ follower, 0.25 nA to 4 nA
+xprps1 prpg1   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1   $ vpr unit
+
+xprp2a prpn1   prpg2 prpm2 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp2b prpn2   prpg2 prpm2 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf2 vss     prpm2 prpg2 prpg2 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps2 prpg2   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp3a prpn2   prpg3 prpm3 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp3b prpn3   prpg3 prpm3 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf3 vss     prpm3 prpg3 prpg3 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps3 prpg3   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp4a prpn3   prpg4 prpm4 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp4b prpn4   prpg4 prpm4 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf4 vss     prpm4 prpg4 prpg4 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps4 prpg4   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp5a prpn4   prpg5 prpm5 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp5b prpn5   prpg5 prpm5 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf5 vss     prpm5 prpg5 prpg5 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps5 prpg5   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp6a prpn5   prpg6 prpm6 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp6b prpn6   prpg6 prpm6 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf6 vss     prpm6 prpg6 prpg6 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps6 prpg6   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp7a prpn6   prpg7 prpm7 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp7b prpn7   prpg7 prpm7 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf7 vss     prpm7 prpg7 prpg7 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps7 prpg7   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+xprp8a prpn7   prpg8 prpm8 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprp8b vref    prpg8 prpm8 vss   sg13_hv_nmos w=0.3u l=10u ng=1
+xprpf8 vss     prpm8 prpg8 prpg8 sg13_hv_pmos w=10u  l=0.5u ng=1
+xprps8 prpg8   vpr   vdd   vdd   sg13_lv_pmos w=1u   l=10u ng=1
+
+* ------------------------------------------------------------------------------
+* Replica loop
+* ------------------------------------------------------------------------------
+
+* The replica is 200 stack devices in parallel with its source at vref, fed
+* by the ipr current. Its follower copies the stack followers, and the loop
+* sets their common current on vpr until the replica carries ipr, so each
+* stack device conducts ipr / 200 forward. The top level ties ctl to ipr, and
+* the port lets a testbench open the loop there.
+
+* The loop capacitor returns to vdd, so ipr rises with the supply and the
+* followers conduct from power-up. Returned to vref, ipr charged from 87 pA
+* for about 10 ms while the stack gates floated, and the loop then switched
+* on in one step that stopped the simulator.
+xrep  ipr   repg  vref  vss  sg13_hv_nmos w=60u l=10u ng=200   $ 200 stack devices, 87 pA
+xrepf vss   vref  repg  repg sg13_hv_pmos w=10u l=0.5u ng=1    $ follower copy
+xreps repg  vpr   vdd   vdd  sg13_lv_pmos w=1u  l=10u ng=1     $ vpr unit
+
+xctl  vpr   ctl   vref  vss  sg13_hv_nmos w=0.3u l=20u ng=1    $ loop control, holds the replica saturated
+xcipr ipr   vdd   cap_cmim w=36.5u l=36.5u                     $ 2 pF, dominant pole of the loop
+xvpr  vpr   vpr   vdd   vdd  sg13_lv_pmos w=1u  l=10u ng=1     $ vpr diode
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -75,7 +75,12 @@ def phase_margin(frequency, gain):
     ratio = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
     log_f = math.log(frequency[index - 1]) + ratio * (math.log(frequency[index]) - math.log(frequency[index - 1]))
     crossing_phase = phase[index - 1] + ratio * (phase[index] - phase[index - 1])
-    return 180.0 + crossing_phase, math.exp(log_f)
+
+    # The unwrapped phase starts from the first point's principal value, and
+    # a loop that turns by a full circle below crossover (a low-frequency zero
+    # pair) lands 360 deg off. The margin is taken back into (-180, 180].
+    margin = (180.0 + crossing_phase + 180.0) % 360.0 - 180.0
+    return margin, math.exp(log_f)
 
 
 def state_margin(folder, state):

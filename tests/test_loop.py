@@ -57,6 +57,17 @@ def test_phase_margin_of_two_pole_loop():
     assert halved < margin - 10
 
 
+def test_phase_margin_after_a_full_turn_below_crossover():
+    frequency = np.logspace(0, 8, 801)
+    gain = two_pole(frequency, 1e4, 10.0, 1e5)
+    reference, crossover = loop.phase_margin(frequency, gain)
+    turn = np.clip(np.log10(frequency) / 2, 0, 1)
+    for sign in (1, -1):
+        turned, turned_crossover = loop.phase_margin(frequency, gain * np.exp(sign * 2j * math.pi * turn))
+        assert turned == pytest.approx(reference, abs=0.01)
+        assert turned_crossover == pytest.approx(crossover, rel=1e-6)
+
+
 def test_worst_state_in_both_orders():
     assert loop.worst({"closed": (72.0, 1e4), "open": (61.0, 3e4)}) == ("open", 61.0)
     assert loop.worst({"closed": (61.0, 1e4), "open": (72.0, 3e4)}) == ("closed", 61.0)
