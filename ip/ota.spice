@@ -92,16 +92,10 @@ xfol  vdd     out shifted vss sg13_lv_nmos w=0.5u l=20u ng=1   $ gm/ID 11, 0.1 u
 xsink shifted vbn vss     vss sg13_lv_nmos w=1u   l=10u ng=1   $ gm/ID 18, 0.1 uA, vbn unit
 
 * ------------------------------------------------------------------------------
-* Output capacitor and wire loads
+* Output capacitor
 * ------------------------------------------------------------------------------
 
 * Sized for phase margin with the ADC switch open.
 xcout out vss cap_cmim w=44.7u l=44.7u   $ 3.0 pF
-
-xwout   out   vss cparasitic c=30f
-xwloadp loadp vss cparasitic c=10f
-xwloadn loadn vss cparasitic c=10f
-xwpgate pgate vss cparasitic c=10f
-xwbnd   bnd   vss cparasitic c=10f
 
 .ends ota

@@ -2,8 +2,10 @@
 
 MOOBIA is a capacitively coupled front-end amplifier for ECG and EEG on IHP
 SG13G2, made to sit beside the ADC of a wearable patch chip. It gives 40 dB of
-gain from a 1.08 V to 1.32 V supply over 0 C to 70 C, with MOS-bipolar
-pseudo-resistors that set its high-pass corner below 1 Hz.
+gain from a 1.08 V to 1.32 V supply over 0 C to 70 C. Controlled
+pseudo-resistors, stacks of sg13_hv_nmos pairs whose conductance a replica
+loop sets from a reference current, hold its high-pass corner between
+0.45 Hz and 1 Hz.
 
 ## 1. Block diagram
 
@@ -25,48 +27,60 @@ Each block is one hand-written SPICE subcircuit under `ip/`. The top level
                          |  Cf 200 fF
                          +--[PR_p stack]--- vref <-- reference (vmid - Vshift)
 
-    ibias o--> bias_mirror --> vbp vbpc vbn vbnc
+    ibias o--> bias_mirror --> vbp vbpc vbn vbnc, ipr --> replica loop --> stack gates
 ```
 
 The table below lists the blocks and their ports.
 
 | Block | Ports | Contents |
 |---|---|---|
-| `input_network` | inp inn sum_p sum_n out shifted vref vss | Cin, Cf, two stacks of eight MOS-bipolar pairs |
-| `ota` | vdd vss inp inn out shifted vbp vbpc vbn vbnc | sg13_hv_pmos pair, stacked mirror loads, regulated output cascodes, level shifter, Cout |
-| `bias_mirror` | vdd vss ibias vbp vbpc vbn vbnc | mirror of the 1 uA bench current, cascode biases |
+| `input_network` | vdd vss inp inn sum_p sum_n out shifted vref ipr ctl | Cin, Cf, two stacks of eight sg13_hv_nmos pairs with gate followers, the replica loop |
+| `ota` | vdd vss inp inn out shifted vbp vbpc vbn vbnc | sg13_hv_pmos pair, stacked mirror loads, regulated output cascodes, level shifter, Cout; drawn in `layout/ota.py` |
+| `bias_mirror` | vdd vss ibias vbp vbpc vbn vbnc ipr | mirror of the 1 uA bench current, cascode biases, the 87 pA reference current ipr |
 | `reference` | vdd vss vbn vref | rhigh divider at vdd/2 (vmid), level shifter |
-| `moobia` | vdd vss inp inn out ibias | connections only |
+| `moobia` | vdd vss inp inn out ibias | connections only; ties ctl to ipr |
 
 ## 2. Results
 
-Every figure below is from the schematic, because the OTA is not drawn yet.
-The figures come from `signoff run signoff/moobia.toml` (schematic, with 20
-mismatch samples for gain and both corners). The worst corner is the corner
+The figures below come from `signoff run signoff/moobia.toml`, with the OTA
+drawn and extracted and the other blocks simulated as schematics, and with
+20 mismatch samples for gain and both corners. The worst corner is the corner
 and sample whose figure lies closest to its limit.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| gain | 39 dB to 41 dB | 39.91 dB | 39.88 dB, ff_hot | met |
-| hp_corner | at most 1 Hz | 0.055 Hz | 0.44 Hz, ff_hot | met |
-| lp_corner | at least 1 kHz | 16.0 kHz | 12.0 kHz, ss_hot | met |
-| noise | at most 4 uVrms | 2.50 uVrms | 3.24 uVrms, ff_hot | met |
-| thd | at most 1% | 0.012% | 0.064%, ss_cold | met |
-| dynamic_range | at least 50 dB | 61.4 dB | 58.4 dB, ss_hot | met |
-| supply_current | at most 14 uA | 11.3 uA | tt only | met |
-| function_tt | 39 dB to 41 dB | 39.93 dB | tt only | met |
-| function | 39 dB to 41 dB | 39.93 dB | 39.89 dB, ff_hot | met |
-| stability | at least 60 deg | 73.3 deg | 71.4 deg, ff_hot | met |
+| gain | 39 dB to 41 dB | 40.08 dB to 40.10 dB | 40.10 dB, ss_cold | met |
+| hp_corner | at most 1 Hz | 0.63 Hz to 0.82 Hz | 0.92 Hz, ss_cold | met |
+| hp_min | at least 0.45 Hz | 0.63 Hz | 0.52 Hz, ss_hot | met |
+| lp_corner | at least 1 kHz | 15.4 kHz | 11.8 kHz, ss_hot | met |
+| noise | at most 4 uVrms | 2.92 uVrms | 3.22 uVrms, ff_hot | met |
+| thd | at most 1% | 0.26% | 0.48%, ss_cold | met |
+| dynamic_range | at least 50 dB | 56.8 dB | 55.5 dB, ss_cold | met |
+| supply_current | at most 14 uA | 11.37 uA | tt only | met |
+| function_tt | 39 dB to 41 dB | 40.08 dB | tt only | met |
+| function | 39 dB to 41 dB | 40.08 dB | 40.08 dB, ff_hot | met |
+| stability | at least 60 deg | 72.4 deg | 70.5 deg, ff_hot | met |
+| replica_stability | at least 60 deg | 87.2 deg | 82.0 deg, ss_cold | met |
+| pr_device | at least 0.1 pS | 16.8 pS | 13.6 pS, ff_hot | met |
+| power_up | at most 60 s | 8.4 s | 9.4 s, ss_hot | met |
+| step_recovery | at most 5 s | 3.84 s | 4.50 s, ss_hot | met |
+| drift | at most 200 mV | 201 mV | 283 mV, ss_hot | unmet, pending |
 | model_noise | at most 15% | no model yet | no model yet | pending |
-| nef (stretch) | at most 5 | 6.83 | tt only | unmet |
-| psrr (stretch) | at least 60 dB | 88.7 dB | 80.7 dB, ff_hot | met |
+| nef (stretch) | at most 5 | 7.03 | tt only | unmet |
+| psrr (stretch) | at least 60 dB | 82.7 dB | 81.5 dB, ss_cold | met |
 
-The parts not built yet (the Verilog-A model, the OTA layout and the rows that
-must then run on the extracted OTA, the long records) are listed with their
-reasons in `signoff/pending`, which CI prints. The datasheet is
-`doc/datasheet.rst`, the design's failures and hazard runs are in
-`doc/design_notes.rst`, and the review findings with the run that covers each
-are in `doc/design_review.rst`.
+The drawn OTA alone passes `signoff run signoff/ota.toml`: the kit's DRC
+deck with no error, LVS, extraction, and a phase margin of 70.5 deg to
+74.6 deg in the amplifier's capacitor network. `signoff run
+signoff/crossings.toml` holds the operating point, the replica loop and THD
+at seven corners that the lock leaves out.
+
+![OTA layout](doc/ota_layout.png)
+
+What is not met or not built yet is listed with its reason in
+`signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the
+design's failures and hazard runs are in `doc/design_notes.rst`, and the
+review findings with the run that covers each are in `doc/design_review.rst`.
 
 ## 3. Sign-off and tests
 
@@ -90,8 +104,13 @@ make test
 ```
 
 Other targets are `make sim BENCH=ac CORNER=ff_hot` (one bench at one corner),
-`make gmid` (gm/ID tables of the kit's devices under `build/gmid`), `make pins`
-(the benches' operating-point pins, written from `ip/input_network.spice`),
-`make plots` (the datasheet's curves) and `make drift` (the electrode-drift
-record, outside CI). numpy, pytest and matplotlib come from the package
-registry. The measurement code needs no scipy, so none is installed.
+`make layout` (the OTA's GDS under `build/layout`), `make kit-rules` (the
+project's own check of LU.b and the wide-line spacing on the drawn OTA),
+`make lvs-kit` (the kit's KLayout LVS deck on the drawn OTA),
+`make layout-picture`, `make gmid` (gm/ID tables of the kit's devices under
+`build/gmid`), `python3 tools/pr_sizing.py` (the device figures behind the
+pseudo-resistor choice), `make pins` (the benches' operating-point pins,
+written from `ip/input_network.spice`) and `make plots` (the datasheet's
+curves). numpy, pytest, matplotlib and gdstk come from the package registry,
+and the klayout module too where the machine does not have it. The
+measurement code needs no scipy, so none is installed.
