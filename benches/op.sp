@@ -28,8 +28,9 @@ bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 xref  vdd 0 vbn vref                             reference
 xadc  out adc_cap
 
-* open loop, output servoed to vmid + delta below 1 mHz
-xbias2 vdd 0 ibias2 vbp2 vbpc2 vbn2 vbnc2 ipr2                    bias_mirror
+* open loop, output servoed to vmid + delta below 1 mHz; the unused
+* reference current of the second bias mirror returns to vdd
+xbias2 vdd 0 ibias2 vbp2 vbpc2 vbn2 vbnc2 vdd                     bias_mirror
 xref2  vdd 0 vbn2 vref2                                           reference
 xota2  vdd 0 vref2 open_n open_out open_shift vbp2 vbpc2 vbn2 vbnc2 ota
 xadc2  open_out adc_cap
@@ -38,6 +39,11 @@ bservo servo 0 v = v(open_out) - v(xref2.vmid) + v(vref2) - v(delta)
 lservo servo open_n 1e9
 cdrive drive open_n 1
 vdrive drive 0 dc 0 ac 1
+
+* Two amplifiers and their replica loops, whose drains are nodes of a few
+* fS, make Newton miss from zero at some corners. These guesses only seed the
+* first iteration.
+.nodeset v(ipr)=0.7 v(xnet.vpr)={vdd-0.35}
 
 .option reltol=1e-4
 .control

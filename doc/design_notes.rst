@@ -347,8 +347,14 @@ is now vref, so the drain sits 0.45 V to 0.57 V above vref.
 **Operating point in mismatch samples.** Up to 7 of 20 samples at ss_cold
 failed the operating point (gmin and source stepping both failed), because
 the replica drain is a node of a few fS. The configurations add ``itl1=1000
-noopiter``, which starts from gmin stepping. The seven samples that had
-failed at tt and ss_cold then converged.
+noopiter rshunt=1e17``, which starts from gmin stepping and puts 1e-17 S from
+every node to ground, a hundred times below gmin. With both, the seven
+samples that had failed converged, and so did all 80 samples of the full run.
+The op bench, which holds a second amplifier for the open-loop gain, also
+needed starting guesses for the replica loop (``.nodeset``) at fs_cold and
+ss_high_cold, and the unused reference current of its second bias mirror now
+returns to vdd instead of floating. Its operating point takes 40 s to 120 s
+of CPU a corner.
 
 **Well diodes.** signoff's netlist check does not accept the kit's ddnwpsub,
 and the kit's dantenna on the follower wells stopped the THD transient with

@@ -24,9 +24,9 @@ HEADER = """* ------------------------------------------------------------------
 
 AC_NOTE = """
 * Each stack node is tied to the stack's far end by a 1e30 H inductor. It is a
-* short in the operating point and open above 1e-12 Hz. Newton cannot resolve
-* nodes whose conductance is below about 1e-13 S (the stacks at tt and
-* ss_cold), and every stack carries no current at the solution.
+* short in the operating point and open above 1e-12 Hz. Sixteen driven
+* devices in series are hard for Newton from zero, and every stack carries
+* no current at the solution.
 """
 
 TRAN_NOTE = """
