@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* op.sp: operating point and open-loop gain over the swing
+* op.sp: operating point of the closed loop
 * ------------------------------------------------------------------------------
 
 .include benches/electrode.inc
@@ -8,7 +8,6 @@
 * supply and bias
 vdd    vdd    0 {vdd}
 ibias  ibias  0 1u
-ibias2 ibias2 0 1u
 
 * closed loop, ammeters at the pair's gates and the output
 vsp sp 0 dc 25m
@@ -22,27 +21,14 @@ xota  vdd 0 gate_p gate_n ota_out shifted vbp vbpc vbn vbnc ota
 vload ota_out out 0
 xbias vdd 0 ibias vbp vbpc vbn vbnc ipr_feed     bias_mirror
 vipr  ipr_feed ipr 0
-
-* thermal voltage
-bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 xref  vdd 0 vbn vref                             reference
 xadc  out adc_cap
 
-* open loop, output servoed to vmid + delta below 1 mHz; the unused
-* reference current of the second bias mirror returns to vdd
-xbias2 vdd 0 ibias2 vbp2 vbpc2 vbn2 vbnc2 vdd                     bias_mirror
-xref2  vdd 0 vbn2 vref2                                           reference
-xota2  vdd 0 vref2 open_n open_out open_shift vbp2 vbpc2 vbn2 vbnc2 ota
-xadc2  open_out adc_cap
-vdelta delta 0 0
-bservo servo 0 v = v(open_out) - v(xref2.vmid) + v(vref2) - v(delta)
-lservo servo open_n 1e9
-cdrive drive open_n 1
-vdrive drive 0 dc 0 ac 1
+* thermal voltage
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 
-* Two amplifiers and their replica loops, whose drains are nodes of a few
-* fS, make Newton miss from zero at some corners. These guesses only seed the
-* first iteration.
+* The replica drain is a node of a few fS, and Newton can miss it from zero.
+* These guesses only seed the first iteration.
 .nodeset v(ipr)=0.7 v(xnet.vpr)={vdd-0.35}
 
 .option reltol=1e-4
@@ -71,20 +57,5 @@ echo "gate_n_pa = $&gate_n_pa"
 echo "out_load_pa = $&out_load_pa"
 echo "pr_device_ps = $&pr_device_ps"
 
-* open-loop gain at 1 Hz, output from vmid - 0.2 V to vmid + 0.2 V
-set worst = 1000
-foreach delta -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2
-  alter vdelta dc = $delta
-  ac lin 1 1 1
-  let gain = db(v(open_out) / v(open_n))
-  if gain < $worst
-    set worst = "$&gain"
-  end
-  if $delta = 0
-    set rest = "$&gain"
-  end
-end
-echo "open_gain_db = $rest"
-echo "open_gain_min_db = $worst"
 .endc
 .end

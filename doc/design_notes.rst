@@ -350,11 +350,13 @@ the replica drain is a node of a few fS. The configurations add ``itl1=1000
 noopiter rshunt=1e17``, which starts from gmin stepping and puts 1e-17 S from
 every node to ground, a hundred times below gmin. With both, the seven
 samples that had failed converged, and so did all 80 samples of the full run.
-The op bench, which holds a second amplifier for the open-loop gain, also
-needed starting guesses for the replica loop (``.nodeset``) at fs_cold and
-ss_high_cold, and the unused reference current of its second bias mirror now
-returns to vdd instead of floating. Its operating point takes 40 s to 120 s
-of CPU a corner.
+The op bench first held a second amplifier for the open-loop gain, and its
+nine re-solved operating points failed in turn at ss_cold and ss_high_cold.
+The open-loop sweep is now a bench of its own (``benches/open_loop.sp``),
+with no replica loop and the bias mirror's reference current returned to
+vdd. The op bench keeps starting guesses for the replica loop
+(``.nodeset``), and its operating point takes 40 s to 120 s of CPU a
+corner.
 
 **Well diodes.** signoff's netlist check does not accept the kit's ddnwpsub,
 and the kit's dantenna on the follower wells stopped the THD transient with

@@ -45,7 +45,7 @@ reason for none) and the run or test that covers it. A run named
      - A 66 dB open-loop gain floor gives 1.1% THD at 4 mVpp
      - serious
      - Open-loop gain of at least 76 dB over vmid +/- 0.2 V
-     - op bench (open_gain_min_db) at every corner and at the crossings;
+     - open_loop bench (gain_min_db) at every corner and at the crossings;
        thd and gain rows
    * - 5
      - Phase margin of about 30 deg with the ADC switch open
@@ -88,7 +88,7 @@ reason for none) and the run or test that covers it. A run named
      - A shifter that draws current from the output destroys its gain
      - serious
      - Gate-driven followers draw no DC current from out
-     - op bench (out_load_pa, open_gain_min_db)
+     - op bench (out_load_pa) and open_loop bench (gain_min_db)
    * - 13
      - ff at 1.08 V and 70 C was an uncovered worst case for the swing
      - serious
