@@ -159,7 +159,7 @@ The loop bench opens the amplifier's loop at the OTA output with a Tian
 probe, once with the ADC's track switch closed and once with it open and the
 ADC capacitor reset. The margin is 78.8 deg and 72.4 deg at tt, and at least
 77.5 deg closed and 70.5 deg open (ff_hot) at every corner. The replica loop
-has 82.0 deg to 88.8 deg at the locked corners and at least 73.0 deg at the
+has 82.0 deg to 88.8 deg at the locked corners and at least 73.4 deg at the
 crossing corners (fs_cold).
 
 2.4 Noise
@@ -178,7 +178,7 @@ from ``.noise``, counting images up to 2 MHz.
 crossings that the locked corners leave out, with rows on the architecture's
 budgets. Fast NMOS with slow PMOS at 1.08 V and 0 C (fs_cold) is the worst
 case for the tail, which keeps 0.250 V against the 0.19 V row, and for the
-replica loop, whose margin falls to 73.0 deg.
+replica loop, whose margin falls to 73.4 deg.
 
 2.6 Supply rejection
 ^^^^^^^^^^^^^^^^^^^^
@@ -394,8 +394,9 @@ near the crossover, and the loop settled into a relaxation oscillation of
 design review finding 23). The followers are now 10 um / 0.5 um, which needs
 ten times the current for the same source-gate voltage, and 2 pF on the
 replica drain makes that node dominant. ``benches/replica.sp`` opens the loop
-at ctl with 1e30 H and injects through 1e6 F. The margin is 81 deg to 86 deg
-at the locked corners, with the crossover at 125 Hz to 214 Hz.
+at ctl with 1e30 H and injects through 1e6 F. The margin is 82.0 deg to
+88.8 deg at the locked corners (signoff run), and the crossover lay at
+125 Hz to 214 Hz in the first runs of the bench.
 
 **Transient time steps.** The step bench failed with a timestep too small at
 sum_n on the second edge, and one transient of the dynamic-range search failed

@@ -205,9 +205,10 @@ The table below lists what it showed and what was done.
        -29 deg to -50 deg, because the followers ran at 28 pA to 385 pA and
        their poles sat near the loop's crossover
      - fatal
-     - Followers widened to W/L 20 (0.25 nA to 3.8 nA) and 2 pF from the
-       replica drain to vref as the dominant pole. The margin is 81 deg to
-       86 deg at the locked corners
+     - Followers widened to W/L 20 (0.25 nA to 3.8 nA) and 2 pF on the
+       replica drain as the dominant pole (returned to vdd, finding 22's
+       power-up run). The margin is 82.0 deg to 88.8 deg at the locked
+       corners
      - replica_stability row at every corner and at the crossing corners
    * - 24
      - In the direction where shifted rises above sum_n, the stack's
