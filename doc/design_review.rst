@@ -66,9 +66,9 @@ reason for none) and the run or test that covers it. A run named
      - Pseudo-resistor spread makes drift, steps and power-up slow at tt and
        ss_cold
      - serious
-     - None in this stage, the stacks are the specified element
-     - ``make drift`` (records/records.toml, outside CI); listed as
-       drift_record, power_up and step_recovery in signoff/pending
+     - Controlled stacks set by a replica loop (section 3)
+     - power_up, step_recovery and hp_min rows at every corner; drift row,
+       open in signoff/pending
    * - 9
      - Wideband noise folds into the band of a Nyquist-rate ADC
      - serious
@@ -119,15 +119,18 @@ The table below lists them in the same form.
      - A 5 mV/s differential drift through the stack at ss_cold rails the
        output within a second of a ten-second record, while every row passes
      - serious
-     - Not built in this stage. Two seconds of the drift leave the linear
-       range after 0.41 s at tt and 0.40 s at ss_cold
-     - ``make drift``; listed as drift_record in signoff/pending
+     - Controlled stacks (section 3). The drift now moves the output by
+       193 mV to 283 mV in 2 s, against 200 mV
+     - drift row at every corner, open in signoff/pending
    * - 16
      - Binding rows judged on the schematic OTA only, so a layout parasitic
        across Cf could cut the gain below 39 dB unseen
      - serious
-     - Not built in this stage, waits for the OTA layout
-     - the rule is in the description of ota_layout in signoff/pending
+     - The OTA is drawn, and signoff/moobia.toml simulates every row with
+       its extracted netlist. The extraction holds no capacitor from out to
+       inn
+     - every row of signoff/moobia.toml; ``make coupling`` (out to inn at
+       most 5 fF, part of ``make test``)
    * - 17
      - Fast NMOS with slow PMOS at 1.08 V and 0 C shrinks the tail room, and
        no locked corner separates the two
