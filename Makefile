@@ -9,18 +9,18 @@ CORNER  := tt
 PDK_ROOT ?= /opt/pdk
 KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: all function sim test print-configs gmid pins plots layout lvs-kit kit-rules coupling layout-picture clean
+.PHONY: all function sim test print-configs gmid pins plots layout model lvs-kit kit-rules coupling layout-picture clean
 
 all: function
 
-function: layout
+function: layout model
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=ac CORNER=ff_hot
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: layout kit-rules coupling
+test: layout model kit-rules coupling
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -33,13 +33,24 @@ gmid:
 pins:
 	python3 tools/pins.py
 
-# datasheet curves, nominal runs at each corner
-plots: layout
+# Datasheet curves: nominal ac and noise runs at each corner, and the THD
+# search and ECG records of the last signoff run of moobia.toml.
+plots: layout model
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    signoff sim $(CONFIG) ac --corner $$corner --samples 0 --out build/plots/ac_$$corner || exit 1; \
 	    signoff sim $(CONFIG) noise --corner $$corner --out build/plots/noise_$$corner || exit 1; \
 	done
-	python3 tools/plots.py --runs build/plots --out doc
+	python3 tools/plots.py --runs build/plots --signoff build/signoff/moobia --out doc
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: build/model/moobia.osdi
+
+build/model/moobia.osdi: model/moobia.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout

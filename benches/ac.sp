@@ -27,7 +27,8 @@ set wr_singlescale
 set wr_vecnames
 ac dec 20 1e-9 1e6
 let gain = vdb(out)
-wrdata gain.txt gain
+let phase = 180 / pi * ph(out)
+wrdata gain.txt gain phase
 meas ac gain_at_40 find gain at=40
 let edge = gain_at_40 - 3
 meas ac hp_edge when gain=edge rise=1

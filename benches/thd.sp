@@ -24,7 +24,7 @@ xadc out adc_cap
 set wr_singlescale
 set wr_vecnames
 save out xdut.xref.vmid
-tran 20u 0.55 0 20u
+tran 50u 0.55 0 50u
 wrdata waveform.txt v(out)
 
 * The stacks rectify the swing, so the output mean settles with the

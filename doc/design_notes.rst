@@ -478,3 +478,112 @@ at the ``$`` comments ("Pin count mismatch") and sees no devices in ``x``
 lines. The target strips the comments and turns the kit devices into ``M``
 and ``C`` lines, and the deck then reports that the netlists match. The deck
 exits 0 on a mismatch too, so the target searches its log.
+
+5. Behavioural model
+--------------------
+
+``model/moobia.va`` carries the amplifier as a chain of equations between
+its pins. The differential input plus a white and a flicker noise source
+passes a first-order high-pass (the input less its own low-passed copy) and
+a first-order low-pass with the midband gain. Two terms carry the stacks'
+asymmetry (section 3.4). The copy follows the output swing x through a
+restoring term that equals x below rest and saturates as
+x / sqrt(1 + (x / x_sat)^2) above it, so a slow rising drift can outrun it.
+The fast part of the swing (above 5 Hz) is rectified on top: the output mean
+follows its mean square times rectify, up to shift_max, with the high-pass
+time constant. A polynomial with a second and a third order term follows,
+on the swing clamped to its reach, then soft output limits (softplus, 10 mV
+knee), and the output is a voltage source behind 1 kOhm. Each input carries
+20 pF to vss, the ibias pin 500 kOhm to vdd, and the supply a fixed current.
+The model is continuous-time only and is compiled by OpenVAF (``make model``).
+
+``benches/model.py`` fits it at each corner from transistor runs of the whole
+amplifier with the extracted OTA, as listed below. A parameter matched by
+bisection keeps its idle value where no value in its bracket reaches the
+transistors' figure, and the bench prints both figures.
+
+=================================  ==============================================================
+Parameter                          Fitted from
+=================================  ==============================================================
+gain, f_hp, f_lp                   gain at 40 Hz and both -3 dB corners of an AC run
+white, flicker                     input noise from 1 Hz to 2 kHz (shape, least squares on the
+                                   relative error), scaled to the input noise from 1 Hz to 250 Hz
+a2, a3                             second harmonic in phase with x^2 and whole third harmonic of
+                                   0.55 s sines at 2 mVpp and 4 mVpp
+x_sat                              output excursion after 2 s of a rising 5 mV/s drift, matched
+                                   over model runs
+rectify                            output mean shift of the 4 mVpp sine, matched likewise
+shift_max                          output mean shift of a 6 mVpp sine, matched likewise
+v_low, v_high                      swing of a clipped 16 mVpp sine, then both drawn in by the one
+                                   amount that gives the transistors' THD at 6 mVpp
+v_rest, i_supply                   operating point
+=================================  ==============================================================
+
+The row model_noise compares the model's own ``.noise`` with the
+transistors' over 1 Hz to 250 Hz at the output. The same bench runs two
+ten-second ECG records through the model, and two two-second records, one
+with each drift direction, through both the model and the transistors.
+
+5.1 Failures and fixes
+^^^^^^^^^^^^^^^^^^^^^^
+
+Figures in this section are from ``signoff sim signoff/moobia.toml model`` at
+the corner named, OTA extracted.
+
+**Noise shape.** A least-squares fit of white plus flicker over 1 Hz to
+250 Hz alone found no white part, since the stacks' noise near the
+high-pass corner looks like flicker there, and the model's output noise came
+out 6.2% low at tt. The shape is now fitted up to 2 kHz, where the white
+floor shows, and scaled to the transistors' input noise over the band. The
+fitted noise already holds the electrodes' 51 kOhm, so the model decks use
+noiseless electrode resistors, which took the error at tt from 2.6% to
+1.7%.
+
+**Clipped swing as the output limits.** The output of a clipped sine swings
+from 0.47 V below rest to 0.51 V above it at tt, so limits placed there gave
+the model 1% THD at 9.2 mVpp, against 5.7 mVpp for the transistors (dynamic
+range search). The transistors' mean rises with the swing (72 mV at
+4.2 mVpp, 194 mV at 8.9 mVpp), and their positive peak compresses from about
+0.39 V above rest. The model's limits are now drawn in until its THD at
+6 mVpp equals the transistors'. A wider softplus knee fitted the same THD
+but tripled the model's THD at 4 mVpp at ss_hot (0.55% against 0.17%), so
+the knee stays at 10 mV.
+
+**Rectified shift alone.** The first model added a shift that followed the
+square of the whole swing. Fed from the output, shift included, it solved
+s = r (X^2 / 2 + s^2), which has no solution once 2 r^2 X^2 > 1, and the
+transient stopped with a time step too small at ss_hot. Fed from the linear
+swing, it had no bound and pinned the output above rest for a 16 mVpp input,
+its ripple at 80 Hz doubled the quadrature second harmonic of the
+transistors, and the model could not follow a rising drift, which the
+transistors let run (two-second records at tt: 290 mV of excursion against
+235 mV for the model). The shift now takes only the swing above 5 Hz, is
+smoothed at 5 Hz, and saturates at shift_max.
+
+**Saturation alone.** A restoring term saturating as x / (1 + x / x_sat),
+fitted to the 4 mVpp mean shift, needed x_sat = 51 mV at tt and then ran the
+rising drift into the output limit (395 mV in the ten-second record). Fitted
+to the drift, it explains about half of the 40 Hz shift. The slow saturation
+and the fast rectification are therefore two terms, fitted from the drift and
+from the sines. At tt the model then gives 205 mV against the transistors'
+205 mV of drift, mean shifts of 14.0, 61.4 and 129.6 mV against 13.7, 63.7
+and 131.0 mV at 2, 4 and 6 mVpp, and 292 mV against 290 mV of excursion in
+the two-second rising record.
+
+**Falling drift under an ECG.** In the two-second record with the offset
+falling, the transistors' output sits about 30 mV above the model's (120 mV
+against 149 mV of excursion at tt). The stacks also rectify the ECG pulses
+around the operating point that the falling drift sets, which neither term
+carries. This stays listed in ``signoff/pending`` (row
+model_record_excursion).
+
+**Folding polynomial.** With a3 below zero, the cubic turns back beyond its
+peak, and a large input step sent the output to the opposite limit. The
+polynomial now sees the swing clamped to 1.5 times the clipped swing, and
+the fit fails if the polynomial turns back within that reach.
+
+**THD transient length.** The THD transients of the model fit, of the THD
+bench and of the dynamic-range search run with a 50 us step in place of
+20 us. At tt and 4.23 mVpp the THD is 0.2626% against 0.2617% and the output
+mean shift 72.2 mV against 72.7 mV, while the run takes 53 s in place of
+128 s (own copies of one search transient, ngspice alone on one core).

@@ -68,7 +68,8 @@ reason for none) and the run or test that covers it. A run named
      - serious
      - Controlled stacks set by a replica loop (section 3)
      - power_up, step_recovery and hp_min rows at every corner; drift row,
-       open in signoff/pending
+       open in signoff/pending; record_headroom and model_record_excursion
+       rows on the ten-second and two-second ECG records of the model bench
    * - 9
      - Wideband noise folds into the band of a Nyquist-rate ADC
      - serious
@@ -237,3 +238,53 @@ The table below lists what it showed and what was done.
      - minor
      - Note corrected with the new follower sizes
      - design notes, section 3
+
+5. Findings on the behavioural model
+------------------------------------
+
+The model and its fitting bench were read against their own runs at tt by a
+reviewer who had no part in them, and each finding below came with a
+failing case from model runs. The table lists them with the test or run
+that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The fitted model gave half the in-phase second harmonic that a2 was
+       fitted to, and twice the transistors' quadrature part, because the
+       rectified shift sat inside the polynomial and its 80 Hz ripple was
+       not filtered
+     - serious
+     - The shift adds after the polynomial, is driven by the swing above
+       5 Hz and is smoothed at 5 Hz; a2 takes the in-phase part only
+     - tests/test_model_va.py (polynomial recovered from model runs);
+       thd_model and shift_model figures against the transistors' in the
+       model bench
+   * - 29
+     - The rectified shift had no bound, so a 16 mVpp input pinned the
+       output above rest
+     - serious
+     - shift_max, matched to the mean shift at 6 mVpp
+     - tests/test_model_va.py (limited shift); shift figures at 6 mVpp in
+       the model bench
+   * - 30
+     - With a3 below zero the cubic folds back, and a 20 mV step sent the
+       output to the opposite limit
+     - serious
+     - The polynomial sees the swing clamped to its reach, and the fit
+       fails if it turns back within that reach
+     - tests/test_model.py (folding polynomial refused, clamped output
+       monotonic)
+   * - 31
+     - The electrodes' noise was counted twice, since the fitted input
+       noise already holds it (1.7% of the band power at tt)
+     - minor
+     - Model decks use noiseless electrode resistors
+     - model_noise row at every corner

@@ -108,8 +108,9 @@ def last_periods(times, values, f0, periods):
     return times[keep], values[keep]
 
 
-def harmonic_amplitudes(times, values, f0, harmonics=HARMONICS):
-    """Peak amplitudes of harmonics 1 to harmonics over a whole number of periods."""
+def harmonic_coefficients(times, values, f0, harmonics=HARMONICS):
+    """Phasors of harmonics 1 to harmonics over a whole number of periods,
+    each the complex P with b sin + c cos = Re(P exp(j k w t))."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     longest = np.max(np.diff(times)) if len(times) > 1 else math.inf
@@ -133,7 +134,12 @@ def harmonic_amplitudes(times, values, f0, harmonics=HARMONICS):
     basis = np.column_stack(columns)
     root = np.sqrt(weights)
     solution, *_ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
-    return np.hypot(solution[2::2], solution[3::2])
+    return solution[3::2] - 1j * solution[2::2]
+
+
+def harmonic_amplitudes(times, values, f0, harmonics=HARMONICS):
+    """Peak amplitudes of harmonics 1 to harmonics over a whole number of periods."""
+    return np.abs(harmonic_coefficients(times, values, f0, harmonics))
 
 
 def distortion(times, values, f0, periods, harmonics=HARMONICS):

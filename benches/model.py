@@ -1,0 +1,448 @@
+# ------------------------------------------------------------------------------
+# model.py: behavioural model fitted and checked against transistors
+# ------------------------------------------------------------------------------
+"""Fits model/moobia.va to the transistors at one corner, compares the two
+on integrated output noise and on two-second ECG records, and runs the
+ten-second ECG records through the model alone. Works in $SIGNOFF_DIR."""
+
+import argparse
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# project root on the path
+sys.path.insert(0, str(ROOT))
+
+from moobia import ecg, model, noise, record, search, thd  # noqa: E402
+from moobia.bench import BenchError, deck_head, run_ngspice, settings, sine_deck, write_spiceinit  # noqa: E402
+
+MODEL_OSDI           = ROOT / "build" / "model" / "moobia.osdi"
+F0_HZ                = 40.0
+PERIODS              = 2
+FIT_MVPP             = (2.0, 4.0)
+LIMIT_MVPP           = 6.0
+LIMIT_LEAST_V        = 1e-3
+LIMIT_SHARE          = 0.8
+SINE_STOP_S          = 0.55
+CLIP_MVPP            = 16.0
+CLIP_STOP_S          = 0.15
+SHIFT_MVPP           = 4.0
+NONE_V               = 10.0
+SATURATION_BRACKET_V = (5e-3, NONE_V)
+RECTIFY_BRACKET      = (1e-3, 100.0)
+SHIFT_MAX_BRACKET_V  = (1e-3, NONE_V)
+MATCH_TOL            = 0.02
+MATCH_RUNS           = 12
+DRIFT_STOP_S         = 2.0
+DRIFT_VOLTS          = 10e-3
+DRIFT_STEP_S         = 1e-3
+REACH_SHARE          = 1.5
+BAND_LOW_HZ          = 1.0
+BAND_HIGH_HZ         = 250.0
+SHAPE_HIGH_HZ        = 2e3
+NOMINAL_GAIN         = 100.0
+RECORD_STEP_S        = 0.25e-3
+SINE_STEP_S          = 50e-6
+SHORT_SKIP_S         = 0.5
+LONG_SKIP_S          = 2.0
+LINEAR_WINDOW_DB     = 1.0
+
+# records: name, beats a minute, offset drift over ten seconds (V)
+RECORDS              = (("slow_rising", 60, 50e-3), ("fast_falling", 120, -50e-3))
+SHORTS               = (("fast_rising", 120, 50e-3), ("fast_falling", 120, -50e-3))
+RECORD_S             = 10.0
+SHORT_S              = 2.0
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def model_head(values, parameters, title):
+    return "\n".join([
+        f"* {title}, model fitted at corner {values['SIGNOFF_CORNER']}",
+        f".include {Path(values['SIGNOFF_HEADER']).resolve()}",
+        f".include {ROOT / 'benches' / 'electrode.inc'}",
+        f".param vdd={values['SIGNOFF_VDD']}",
+        parameters.card(),
+        "",
+        "* supply and bias",
+        "vdd   vdd 0 {vdd}",
+        "ibias ibias 0 1u",
+        "",
+    ])
+
+
+def frame(values, parameters, title, pins):
+    """Head, electrode cell and amplifier line of a transistor deck (no
+    parameters) or of a model deck."""
+    if parameters is None:
+        return deck_head(values, title, pins), "electrode", "xdut vdd 0 inp inn out ibias moobia"
+    return model_head(values, parameters, title), "electrode_quiet", "ndut vdd 0 inp inn out ibias moobia_fit"
+
+
+def small_signal_deck(values, parameters, output):
+    source = "circuit" if parameters is None else "model"
+    head, electrode, amplifier = frame(values, parameters, f"{source} operating point, gain and noise", "pins_ac.inc")
+    operating_point = """op
+let supply_ua = -i(vdd) * 1e6
+let rest_v = v(out)
+echo "circuit_supply_ua = $&supply_ua"
+echo "circuit_rest_v = $&rest_v"
+""" if parameters is None else ""
+    return head + f"""
+* electrodes, signal on the positive side only
+vsp sp 0 dc 25m ac 1
+vsn sn 0 dc -25m
+xep sp inp {electrode}
+xen sn inn {electrode}
+
+{amplifier}
+xadc out adc_cap
+
+.option reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+{operating_point}ac dec 40 0.01 1e6
+let gain = vdb(out)
+meas ac gain_at_40 find gain at=40
+let edge = gain_at_40 - 3
+meas ac hp_edge when gain=edge rise=1
+meas ac lp_edge when gain=edge fall=last
+echo "{source}_gain_db = $&gain_at_40"
+echo "{source}_hp_hz = $&hp_edge"
+echo "{source}_lp_hz = $&lp_edge"
+noise v(out) vsp dec 20 0.5 2e5
+setplot noise1
+wrdata {output} inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
+    """Two PWL files holding half of the differential record each."""
+    times, heart, offset, beats = ecg.record(duration_s, rate_bpm, RECORD_STEP_S, drift_volts)
+    differential = heart + offset
+    paths = []
+    for side, sign, node in (("p", 1, "sp"), ("n", -1, "sn")):
+        path = Path(folder) / f"{name}_{side}.inc"
+        ecg.write_pwl(path, f"v{node}", node, "0", times, sign * differential / 2)
+        paths.append(path)
+    return paths, times, heart, beats
+
+
+def transient(head, electrode, amplifier, sources, stop_s, step_s, output):
+    return head + f"""
+{sources}
+xep sp inp {electrode}
+xen sn inn {electrode}
+
+{amplifier}
+xadc out adc_cap
+
+.option reltol=1e-4 method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save out
+tran {step_s:g} {stop_s:g} 0 {step_s:g}
+wrdata {output} v(out)
+.endc
+.end
+"""
+
+
+def record_deck(values, parameters, sources, stop_s, output):
+    head, electrode, amplifier = frame(values, parameters, f"ECG record, {stop_s:g} s", "pins_tran.inc")
+    lines = f"* electrodes, ECG on a drifting offset\n.include {sources[0]}\n.include {sources[1]}"
+    return transient(head, electrode, amplifier, lines, stop_s, RECORD_STEP_S, output)
+
+
+def drift_deck(values, parameters, output):
+    head, electrode, amplifier = frame(values, parameters, "rising drift", "pins_tran.inc")
+    lines = (f"* electrodes, {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s differential drift from a 50 mV offset\n"
+             f"vsp sp 0 pwl(0 25m {DRIFT_STOP_S:g} {25e-3 + DRIFT_VOLTS:.9g})\nvsn sn 0 dc -25m")
+    return transient(head, electrode, amplifier, lines, DRIFT_STOP_S, DRIFT_STEP_S, output)
+
+
+def model_sine_deck(values, parameters, amplitude_mvpp, output, stop_s=0.55):
+    head, electrode, amplifier = frame(values, parameters, f"40 Hz at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc")
+    side_peak_mv = amplitude_mvpp / 4
+    lines = (f"* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset\n"
+             f"vsp sp 0 dc 25m  sin(25m {side_peak_mv:.9g}m 40)\n"
+             f"vsn sn 0 dc -25m sin(-25m -{side_peak_mv:.9g}m 40)")
+    return transient(head, electrode, amplifier, lines, stop_s, SINE_STEP_S, output)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def figures_of(log_path, names):
+    """Values that a deck echoed as name = number."""
+    return noise.read_figures(log_path, names)
+
+
+def waveform(path):
+    names, data = thd.read_wrdata(path)
+    if names[0].lower() != "time":
+        raise thd.WrdataError(f"{path}: first column is {names[0]!r}, not time")
+    return data[:, 0], thd.column(path, names, data, "v(out)")
+
+
+def record_figures(path, rest, heart_times, heart, beats, skip_s, linear_peak):
+    times, out = waveform(path)
+    reference = record.r_amplitudes(heart_times, heart, beats, skip_s)
+    return record.figures(times, out, rest, beats, reference, NOMINAL_GAIN, skip_s, linear_peak)
+
+
+def fit(values, folder, report, command):
+    """Parameters fitted from the transistor runs, the circuit's output noise
+    over the band, its figures to match and its small-signal figures."""
+    spectrum = run_ngspice(folder, "circuit_small_signal", small_signal_deck(values, None, "circuit_spectrum.txt"),
+                           "circuit_spectrum.txt", command)
+    small = figures_of(folder / "circuit_small_signal.log",
+                       ["circuit_supply_ua", "circuit_rest_v", "circuit_gain_db", "circuit_hp_hz", "circuit_lp_hz"])
+    frequency, inoise, onoise = noise.spectrum(spectrum)
+    white, flicker = model.fit_noise(frequency, inoise, BAND_LOW_HZ, SHAPE_HIGH_HZ)
+    input_power = noise.band_power(frequency, inoise, BAND_LOW_HZ, BAND_HIGH_HZ)
+    white, flicker = model.scale_to_band(white, flicker, input_power, BAND_LOW_HZ, BAND_HIGH_HZ)
+    circuit_noise = noise.band_rms(frequency, onoise, BAND_LOW_HZ, BAND_HIGH_HZ)
+    gain = model.midband_gain(small["circuit_gain_db"], F0_HZ, small["circuit_hp_hz"], small["circuit_lp_hz"])
+
+    # polynomial from two amplitudes, limits from a third
+    rest = small["circuit_rest_v"]
+    harmonics, shifts, circuit_thd = [], {}, {}
+    for amplitude in FIT_MVPP + (LIMIT_MVPP,):
+        name = f"circuit_sine_{amplitude:g}"
+        path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S), f"{name}.txt", command)
+        times, out = waveform(path)
+        circuit_thd[amplitude] = thd.distortion(times, out, F0_HZ, PERIODS)[0]
+        shifts[amplitude] = mean_shift(times, out, rest)
+        report(f"# circuit at {amplitude:g} mVpp: THD {circuit_thd[amplitude]:.4g}%, mean shift {shifts[amplitude] * 1e3:.4g} mV")
+        if amplitude in FIT_MVPP:
+            harmonics.append(model.signed_harmonics(times, out, F0_HZ, PERIODS))
+            report("#   fundamental, second and third " + " ".join(f"{value:.6g}" for value in harmonics[-1]) + " V")
+    a2, a3 = model.fit_polynomial(harmonics)
+
+    # output limits from a clipped sine
+    path = run_ngspice(folder, "circuit_clip", sine_deck(values, CLIP_MVPP, "circuit_clip.txt", CLIP_STOP_S),
+                       "circuit_clip.txt", command)
+    times, out = waveform(path)
+    times, out = thd.last_periods(times, out, F0_HZ, PERIODS)
+    v_high, v_low = float(out.max()) - rest, rest - float(out.min())
+    if not (v_high > 0 and v_low > 0):
+        raise BenchError(f"clipped sine from {out.min():.4g} V to {out.max():.4g} V does not straddle the rest {rest:.4g} V")
+
+    supply = small["circuit_supply_ua"] * 1e-6 - 1e-6
+    parameters = model.Parameters(gain=gain, f_hp=small["circuit_hp_hz"], f_lp=small["circuit_lp_hz"], white=white,
+                                  flicker=flicker, a2=a2, a3=a3, x_sat=NONE_V, v_rest=rest, v_low=v_low, v_high=v_high,
+                                  i_supply=max(supply, 0.0), x_max=REACH_SHARE * max(v_low, v_high))
+    model.check_monotonic(parameters)
+
+    # rising drift
+    path = run_ngspice(folder, "circuit_drift", drift_deck(values, None, "circuit_drift.txt"), "circuit_drift.txt", command)
+    excursion = drift_excursion(*waveform(path), rest)
+    report(f"# circuit under a {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s rising drift: {excursion * 1e3:.4g} mV "
+           f"after {DRIFT_STOP_S:g} s")
+    circuit = {"thd": circuit_thd, "shift": shifts, "drift": excursion}
+    return parameters, circuit_noise, circuit, small
+
+
+def drift_excursion(times, out, rest):
+    """Largest distance of the output from rest (V)."""
+    return float(np.max(np.abs(out - rest)))
+
+
+def mean_shift(times, out, rest):
+    """Output mean over the last periods against rest (V)."""
+    return float(np.mean(thd.last_periods(times, out, F0_HZ, PERIODS)[1])) - rest
+
+
+def match(name, measure, target, idle, bracket, report):
+    """The value of one parameter at which measure(value) meets target, by
+    bisection over model runs. Where no value in the bracket reaches it, the
+    idle value stays and the printed figures show the difference."""
+    count = 0
+
+    def counted(value):
+        nonlocal count
+        count += 1
+        return measure(value, f"model_{name}_{count}")
+
+    try:
+        crossing = search.bisect_log(counted, target, *bracket, MATCH_TOL, MATCH_RUNS)
+    except search.SearchError as error:
+        report(f"# {name} kept at {idle:.6g}: {error}")
+        return idle
+    report(f"# {name} = {crossing.amplitude:.6g} meets {target:.6g}")
+    return crossing.amplitude
+
+
+def sine_measure(values, parameters, field, amplitude, figure, folder, command):
+    """A function of one parameter's value that runs the model's sine and
+    returns its mean shift (V) or its THD (%)."""
+    def measure(value, name):
+        trial = dataclasses.replace(parameters, **{field: value}) if field != "draw_in" else \
+            dataclasses.replace(parameters, v_low=parameters.v_low - value, v_high=parameters.v_high - value)
+        path = run_ngspice(folder, name, model_sine_deck(values, trial, amplitude, f"{name}.txt", SINE_STOP_S),
+                           f"{name}.txt", command)
+        times, out = waveform(path)
+        if figure == "shift":
+            return mean_shift(times, out, parameters.v_rest)
+        return thd.distortion(times, out, F0_HZ, PERIODS)[0]
+    return measure
+
+
+def drift_measure(values, parameters, folder, command):
+    def measure(value, name):
+        trial = dataclasses.replace(parameters, x_sat=value)
+        path = run_ngspice(folder, name, drift_deck(values, trial, f"{name}.txt"), f"{name}.txt", command)
+        return drift_excursion(*waveform(path), parameters.v_rest)
+    return measure
+
+
+def fit_slow_and_fast(values, parameters, circuit, folder, report, command):
+    """x_sat from the rising drift, then the rectified shift from the sines
+    and the limits from THD, each matched over model runs."""
+    x_sat = match("x_sat", drift_measure(values, parameters, folder, command), circuit["drift"],
+                  NONE_V, SATURATION_BRACKET_V, report)
+    parameters = dataclasses.replace(parameters, x_sat=x_sat)
+    rectify = match("rectify", sine_measure(values, parameters, "rectify", SHIFT_MVPP, "shift", folder, command),
+                    circuit["shift"][SHIFT_MVPP], 0.0, RECTIFY_BRACKET, report)
+    parameters = dataclasses.replace(parameters, rectify=rectify)
+    shift_max = match("shift_max", sine_measure(values, parameters, "shift_max", LIMIT_MVPP, "shift", folder, command),
+                      circuit["shift"][LIMIT_MVPP], NONE_V, SHIFT_MAX_BRACKET_V, report)
+    parameters = dataclasses.replace(parameters, shift_max=shift_max)
+    draw_in = match("draw_in", sine_measure(values, parameters, "draw_in", LIMIT_MVPP, "thd", folder, command),
+                    circuit["thd"][LIMIT_MVPP], 0.0, (LIMIT_LEAST_V, LIMIT_SHARE * min(parameters.v_low, parameters.v_high)),
+                    report)
+    return dataclasses.replace(parameters, v_low=parameters.v_low - draw_in, v_high=parameters.v_high - draw_in)
+
+
+def run(values, report, command="ngspice"):
+    folder = Path(values["SIGNOFF_DIR"])
+    write_spiceinit(folder, values["SIGNOFF_HEADER"], [MODEL_OSDI])
+    out = {}
+
+    # fit
+    parameters, circuit_noise, circuit, small = fit(values, folder, report, command)
+    clipped = parameters.v_low, parameters.v_high
+    parameters = fit_slow_and_fast(values, parameters, circuit, folder, report, command)
+    report(f"# noise compared over {BAND_LOW_HZ:g} Hz to {BAND_HIGH_HZ:g} Hz at the output")
+    report("# " + parameters.card())
+
+    # model small signal and noise
+    spectrum = run_ngspice(folder, "model_small_signal", small_signal_deck(values, parameters, "model_spectrum.txt"),
+                           "model_spectrum.txt", command)
+    fitted = figures_of(folder / "model_small_signal.log", ["model_gain_db", "model_hp_hz", "model_lp_hz"])
+    frequency, _, onoise = noise.spectrum(spectrum)
+    model_noise = noise.band_rms(frequency, onoise, BAND_LOW_HZ, BAND_HIGH_HZ)
+    signed = model.error_pct(model_noise, circuit_noise)
+    out["noise_error_pct"] = abs(signed)
+    out["noise_error_signed_pct"] = signed
+    out["noise_circuit_uvrms"] = circuit_noise * 1e6
+    out["noise_model_uvrms"] = model_noise * 1e6
+    out["gain_error_db"] = fitted["model_gain_db"] - small["circuit_gain_db"]
+    out["hp_error_pct"] = model.error_pct(fitted["model_hp_hz"], small["circuit_hp_hz"])
+
+    # model drift
+    path = run_ngspice(folder, "model_drift", drift_deck(values, parameters, "model_drift.txt"), "model_drift.txt", command)
+    out["drift_circuit_mv"] = circuit["drift"] * 1e3
+    out["drift_model_mv"] = drift_excursion(*waveform(path), parameters.v_rest) * 1e3
+
+    # model distortion at the fit amplitudes
+    for amplitude in FIT_MVPP + (LIMIT_MVPP,):
+        name = f"model_sine_{amplitude:g}"
+        path = run_ngspice(folder, name, model_sine_deck(values, parameters, amplitude, f"{name}.txt"), f"{name}.txt", command)
+        times, wave = waveform(path)
+        out[f"thd_circuit_{amplitude:g}mvpp_pct"] = circuit["thd"][amplitude]
+        out[f"thd_model_{amplitude:g}mvpp_pct"] = thd.distortion(times, wave, F0_HZ, PERIODS)[0]
+        out[f"shift_circuit_{amplitude:g}mvpp_mv"] = circuit["shift"][amplitude] * 1e3
+        out[f"shift_model_{amplitude:g}mvpp_mv"] = mean_shift(times, wave, parameters.v_rest) * 1e3
+    low, high = model.linear_range(parameters, LINEAR_WINDOW_DB)
+    peak = min(low, high)
+    out["linear_low_mv"] = low * 1e3
+    out["linear_high_mv"] = high * 1e3
+
+    # ten-second records, model
+    worst = {}
+    for name, rate, drift in RECORDS:
+        sources, times, heart, beats = record_sources(folder, name, RECORD_S, rate, drift)
+        path = run_ngspice(folder, f"model_{name}", record_deck(values, parameters, sources, RECORD_S, f"model_{name}.txt"),
+                           f"model_{name}.txt", command)
+        result = record_figures(path, parameters.v_rest, times, heart, beats, LONG_SKIP_S, peak)
+        report(f"# model {name}, {rate} beats a minute, offset drift {drift * 1e3:+g} mV: "
+               + ", ".join(f"{key} {value:.4g}" for key, value in result.items()))
+        for key in ("excursion_mv", "r_error_pct"):
+            if key not in worst or abs(result[key]) > abs(worst[key]):
+                worst[key] = result[key]
+        worst["headroom_mv"] = min(worst.get("headroom_mv", math.inf), result["headroom_mv"])
+    out["record_excursion_mv"] = worst["excursion_mv"]
+    out["record_r_error_pct"] = worst["r_error_pct"]
+    out["record_r_error_abs_pct"] = abs(worst["r_error_pct"])
+    out["record_headroom_mv"] = worst["headroom_mv"]
+
+    # two-second records, transistors against model
+    for name, rate, drift in SHORTS:
+        stop = SHORT_S
+        sources, times, heart, beats = record_sources(folder, f"short_{name}", stop, rate, drift * stop / RECORD_S)
+        both = {}
+        for source in ("circuit", "model"):
+            output = f"{source}_short_{name}.txt"
+            dut = None if source == "circuit" else parameters
+            deck = record_deck(values, dut, sources, stop, output)
+            rest = small["circuit_rest_v"] if source == "circuit" else parameters.v_rest
+            path = run_ngspice(folder, f"{source}_short_{name}", deck, output, command)
+            both[source] = record_figures(path, rest, times, heart, beats, SHORT_SKIP_S, peak)
+            report(f"# {source} two-second record {name}: "
+                   + ", ".join(f"{key} {value:.4g}" for key, value in both[source].items()))
+        for source in ("circuit", "model"):
+            out[f"short_{name}_excursion_{source}_mv"] = both[source]["excursion_mv"]
+            out[f"short_{name}_r_error_{source}_pct"] = both[source]["r_error_pct"]
+        excursion = abs(model.error_pct(both["model"]["excursion_mv"], both["circuit"]["excursion_mv"]))
+        r_error = abs(both["model"]["r_error_pct"] - both["circuit"]["r_error_pct"])
+        out["short_excursion_diff_pct"] = max(out.get("short_excursion_diff_pct", 0.0), excursion)
+        out["short_r_error_diff_pct"] = max(out.get("short_r_error_diff_pct", 0.0), r_error)
+
+    # fitted parameters
+    out.update({
+        "gain": parameters.gain, "f_hp_hz": parameters.f_hp, "f_lp_hz": parameters.f_lp,
+        "white_nv": math.sqrt(parameters.white) * 1e9, "flicker_nv_1hz": math.sqrt(parameters.flicker) * 1e9,
+        "a2_per_v": parameters.a2, "a3_per_v2": parameters.a3, "x_sat_mv": parameters.x_sat * 1e3,
+        "rectify_per_v": parameters.rectify, "shift_max_mv": parameters.shift_max * 1e3,
+        "v_rest_v": parameters.v_rest, "v_low_mv": parameters.v_low * 1e3, "v_high_mv": parameters.v_high * 1e3,
+        "v_clip_low_mv": clipped[0] * 1e3, "v_clip_high_mv": clipped[1] * 1e3,
+        "i_supply_ua": parameters.i_supply * 1e6,
+    })
+    return out
+
+
+def main(argv=None, environ=None, command="ngspice"):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    lines = []
+    try:
+        values = settings(os.environ if environ is None else environ)
+        figures = run(values, lines.append, command)
+    except (BenchError, model.FitError, search.SearchError, thd.WrdataError, thd.ThdError, noise.NoiseError,
+            ValueError) as error:
+        if lines:
+            print("\n".join(lines))
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

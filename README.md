@@ -40,34 +40,44 @@ The table below lists the blocks and their ports.
 | `reference` | vdd vss vbn vref | rhigh divider at vdd/2 (vmid), level shifter |
 | `moobia` | vdd vss inp inn out ibias | connections only; ties ctl to ipr |
 
+`model/moobia.va` is the behavioural model of the whole amplifier, with the
+same pins as `moobia`. OpenVAF compiles it (`make model`), and the model
+bench fits its parameters to the transistors at each corner.
+
 ## 2. Results
 
-The figures below come from `signoff run signoff/moobia.toml`, with the OTA
-drawn and extracted and the other blocks simulated as schematics, and with
-20 mismatch samples for gain and both corners. The worst corner is the corner
-and sample whose figure lies closest to its limit.
+The figures below come from `signoff run signoff/moobia.toml`. The
+transistor rows are simulated with the OTA drawn and extracted and the other
+blocks as schematics, with 20 mismatch samples for gain and both corners.
+The model rows come from the Verilog-A model fitted at each corner by the
+model bench. The worst corner is the corner and sample whose figure lies
+closest to its limit.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| gain | 39 dB to 41 dB | 40.08 dB to 40.10 dB | 40.10 dB, ss_cold | met |
-| hp_corner | at most 1 Hz | 0.63 Hz to 0.82 Hz | 0.92 Hz, ss_cold | met |
-| hp_min | at least 0.45 Hz | 0.63 Hz | 0.52 Hz, ss_hot | met |
-| lp_corner | at least 1 kHz | 15.4 kHz | 11.8 kHz, ss_hot | met |
-| noise | at most 4 uVrms | 2.92 uVrms | 3.22 uVrms, ff_hot | met |
-| thd | at most 1% | 0.26% | 0.48%, ss_cold | met |
-| dynamic_range | at least 50 dB | 56.8 dB | 55.5 dB, ss_cold | met |
-| supply_current | at most 14 uA | 11.37 uA | tt only | met |
-| function_tt | 39 dB to 41 dB | 40.08 dB | tt only | met |
-| function | 39 dB to 41 dB | 40.08 dB | 40.08 dB, ff_hot | met |
-| stability | at least 60 deg | 72.4 deg | 70.5 deg, ff_hot | met |
-| replica_stability | at least 60 deg | 87.2 deg | 82.0 deg, ss_cold | met |
-| pr_device | at least 0.1 pS | 16.8 pS | 13.6 pS, ff_hot | met |
-| power_up | at most 60 s | 8.4 s | 9.4 s, ss_hot | met |
-| step_recovery | at most 5 s | 3.84 s | 4.50 s, ss_hot | met |
-| drift | at most 200 mV | 201 mV | 283 mV, ss_hot | unmet, pending |
-| model_noise | at most 15% | no model yet | no model yet | pending |
-| nef (stretch) | at most 5 | 7.03 | tt only | unmet |
-| psrr (stretch) | at least 60 dB | 82.7 dB | 81.5 dB, ss_cold | met |
+| Row | Source | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|---|
+| gain | transistors | 39 dB to 41 dB | 40.08 dB to 40.10 dB | 40.10 dB, ss_cold | met |
+| hp_corner | transistors | at most 1 Hz | 0.63 Hz to 0.82 Hz | 0.92 Hz, ss_cold | met |
+| hp_min | transistors | at least 0.45 Hz | 0.63 Hz | 0.52 Hz, ss_hot | met |
+| lp_corner | transistors | at least 1 kHz | 15.4 kHz | 11.8 kHz, ss_hot | met |
+| noise | transistors | at most 4 uVrms | 2.92 uVrms | 3.22 uVrms, ff_hot | met |
+| thd | transistors | at most 1% | 0.26% | 0.48%, ss_cold | met |
+| dynamic_range | transistors | at least 50 dB | 56.8 dB | 55.5 dB, ss_cold | met |
+| supply_current | transistors | at most 14 uA | 11.37 uA | tt only | met |
+| function_tt | transistors | 39 dB to 41 dB | 40.08 dB | tt only | met |
+| function | transistors | 39 dB to 41 dB | 40.08 dB | 40.08 dB, ff_hot | met |
+| stability | transistors | at least 60 deg | 72.4 deg | 70.5 deg, ff_hot | met |
+| model_noise | model against transistors | at most 15% | 1.7% | 2.0%, ss_cold | met |
+| replica_stability | transistors | at least 60 deg | 87.2 deg | 82.0 deg, ss_cold | met |
+| pr_device | transistors | at least 0.1 pS | 16.8 pS | 13.6 pS, ff_hot | met |
+| power_up | transistors | at most 60 s | 8.4 s | 9.4 s, ss_hot | met |
+| step_recovery | transistors | at most 5 s | 3.84 s | 4.50 s, ss_hot | met |
+| drift | transistors | at most 200 mV | 201 mV | 283 mV, ss_hot | unmet, pending |
+| record_headroom | model | at least 0 mV | -14 mV | -48 mV, ss_hot | unmet, pending |
+| record_r_wave | model | at most 10% | 2.8% | 100%, ss_hot | unmet, pending |
+| model_record_r_wave | model against transistors | at most 2% | 0.4% | 21%, ss_hot | unmet, pending |
+| model_record_excursion | model against transistors | at most 15% | 23.5% | 23.5%, tt | unmet, pending |
+| nef (stretch) | transistors | at most 5 | 7.03 | tt only | unmet |
+| psrr (stretch) | transistors | at least 60 dB | 82.7 dB | 81.5 dB, ss_cold | met |
 
 The drawn OTA alone passes `signoff run signoff/ota.toml`: the kit's DRC
 deck with no error, LVS, extraction, and a phase margin of 70.5 deg to
@@ -77,16 +87,17 @@ at seven corners that the lock leaves out.
 
 ![OTA layout](doc/ota_layout.png)
 
-What is not met or not built yet is listed with its reason in
-`signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the
+What is not met is listed with its reason in `signoff/pending`, which CI
+prints. The rows record_headroom and record_r_wave miss for the same reason
+as drift: a rising 5 mV/s electrode drift outruns the stacks. The datasheet is `doc/datasheet.rst`, the
 design's failures and hazard runs are in `doc/design_notes.rst`, and the
 review findings with the run that covers each are in `doc/design_review.rst`.
 
 ## 3. Sign-off and tests
 
-The project needs the `signoff` tool, ngspice with the kit's OSDI models, and
-the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs the `signoff` tool, ngspice with the kit's OSDI models,
+OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of
+`signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 The main job runs the whole amplifier with its ADC sampler at tt and prints
