@@ -110,15 +110,16 @@ is shown below.
 
 THD at 40 Hz against the differential input amplitude is shown below. The
 points are the transients of the dynamic-range search of the sign-off run
-(0.55 s each, OTA extracted). The distortion rises steeply above 4.5 mVpp to 7 mVpp,
-where the output mean, lifted by the stacks' rectification, meets the
-compression of the output stage.
+(0.55 s each, OTA extracted). The distortion rises steeply from 4.5 mVpp to
+7 mVpp, depending on the corner, where the output mean, lifted by the
+stacks' rectification, meets the compression of the output stage.
 
 .. image:: thd.png
 
-The ECG records of section 7 at tt are shown below: the two ten-second
-records through the model (upper) and the two-second record with a rising
-offset through the transistors and the model (lower).
+The ECG records of section 7.1 at tt are shown below (model bench of the
+sign-off run): the two ten-second records through the model (upper) and the
+two-second record with a rising offset through the transistors and the
+model (lower).
 
 .. image:: ecg.png
 
