@@ -237,9 +237,10 @@ the ADC load. One record runs at 60 beats a minute with the offset rising to
 excursion is the largest distance of the output from its rest. The R-wave
 error is the R amplitude at the output (peak less the PR segment) against
 40 dB times the same measure at the input, worst over the beats after the
-first 2 s. The linear range is where the model's incremental gain stays
-within 1 dB of its value at rest, and the headroom is its smaller side less
-the excursion. The two-second records are the 120 beats a minute record,
+first 2 s. An output that moves between the PR segment and the R peak adds
+to this figure, so a fast drift also shows as R-wave error. The linear
+range is where the model's incremental gain stays within 1 dB of its value
+at rest, and the headroom is its smaller side less the excursion. The two-second records are the 120 beats a minute record,
 once with the offset rising and once falling, with the R waves taken after
 0.5 s. The table below gives the ten-second records through the model.
 
