@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import noise, search, thd  # noqa: E402
-from moobia.bench import OSDI_FOLDER, BenchError, deck_head, run_ngspice, settings, write_spiceinit  # noqa: E402,F401
+from moobia.bench import OSDI_FOLDER, command_main, deck_head, run_ngspice, settings, write_spiceinit  # noqa: E402,F401
 from moobia.bench import sine_deck as thd_deck  # noqa: E402
 
 F0_HZ          = 40.0
@@ -91,18 +91,12 @@ def dynamic_range(values, report=print, command="ngspice"):
 def main(argv=None, environ=None, command="ngspice"):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    lines = []
-    try:
-        values = settings(os.environ if environ is None else environ)
-        dr_db, amplitude_mvpp, noise_rms = dynamic_range(values, lines.append, command)
-    except (BenchError, search.SearchError, thd.WrdataError, thd.ThdError, noise.NoiseError) as error:
-        if lines:
-            print("\n".join(lines))
-        print(f"dr: {error}", file=sys.stderr)
-        return 1
-    lines += [f"dr_db = {dr_db:.6g}", f"thd_amplitude_mvpp = {amplitude_mvpp:.6g}", f"noise_uvrms = {noise_rms * 1e6:.6g}"]
-    print("\n".join(lines))
-    return 0
+
+    def compute(values, report):
+        dr_db, amplitude_mvpp, noise_rms = dynamic_range(values, report, command)
+        return {"dr_db": dr_db, "thd_amplitude_mvpp": amplitude_mvpp, "noise_uvrms": noise_rms * 1e6}
+
+    return command_main("dr", compute, os.environ if environ is None else environ)
 
 
 if __name__ == "__main__":

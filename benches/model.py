@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import ecg, model, noise, record, search, thd  # noqa: E402
-from moobia.bench import BenchError, deck_head, run_ngspice, settings, sine_deck, write_spiceinit  # noqa: E402
+from moobia.bench import (BenchError, command_main, deck_head, head_lines, run_ngspice, settings,  # noqa: E402,F401
+                          sine_deck, write_spiceinit)
 
 MODEL_OSDI           = ROOT / "build" / "model" / "moobia.osdi"
 F0_HZ                = 40.0
@@ -65,18 +66,8 @@ SHORT_S              = 2.0
 # ------------------------------------------------------------------------------
 
 def model_head(values, parameters, title):
-    return "\n".join([
-        f"* {title}, model fitted at corner {values['SIGNOFF_CORNER']}",
-        f".include {Path(values['SIGNOFF_HEADER']).resolve()}",
-        f".include {ROOT / 'benches' / 'electrode.inc'}",
-        f".param vdd={values['SIGNOFF_VDD']}",
-        parameters.card(),
-        "",
-        "* supply and bias",
-        "vdd   vdd 0 {vdd}",
-        "ibias ibias 0 1u",
-        "",
-    ])
+    return head_lines(values, f"{title}, model fitted", [Path(values["SIGNOFF_HEADER"]).resolve(),
+                                                           ROOT / "benches" / "electrode.inc"], [parameters.card()])
 
 
 def frame(values, parameters, title, pins):
@@ -186,16 +177,8 @@ def model_sine_deck(values, parameters, amplitude_mvpp, output, stop_s=0.55):
 # Runs
 # ------------------------------------------------------------------------------
 
-def figures_of(log_path, names):
-    """Values that a deck echoed as name = number."""
-    return noise.read_figures(log_path, names)
-
-
 def waveform(path):
-    names, data = thd.read_wrdata(path)
-    if names[0].lower() != "time":
-        raise thd.WrdataError(f"{path}: first column is {names[0]!r}, not time")
-    return data[:, 0], thd.column(path, names, data, "v(out)")
+    return record.read_wrdata(path, "v(out)")
 
 
 def record_figures(path, rest, heart_times, heart, beats, skip_s, linear_peak):
@@ -209,7 +192,7 @@ def fit(values, folder, report, command):
     over the band, its figures to match and its small-signal figures."""
     spectrum = run_ngspice(folder, "circuit_small_signal", small_signal_deck(values, None, "circuit_spectrum.txt"),
                            "circuit_spectrum.txt", command)
-    small = figures_of(folder / "circuit_small_signal.log",
+    small = noise.read_figures(folder / "circuit_small_signal.log",
                        ["circuit_supply_ua", "circuit_rest_v", "circuit_gain_db", "circuit_hp_hz", "circuit_lp_hz"])
     frequency, inoise, onoise = noise.spectrum(spectrum)
     white, flicker = model.fit_noise(frequency, inoise, BAND_LOW_HZ, SHAPE_HIGH_HZ)
@@ -287,13 +270,12 @@ def match(name, measure, target, idle, bracket, report):
     return crossing.amplitude
 
 
-def sine_measure(values, parameters, field, amplitude, figure, folder, command):
-    """A function of one parameter's value that runs the model's sine and
-    returns its mean shift (V) or its THD (%)."""
+def sine_measure(values, trial, amplitude, figure, folder, command):
+    """A function of one parameter's value that runs the model's sine with
+    the parameters trial(value) and returns its mean shift (V) or its THD (%)."""
     def measure(value, name):
-        trial = dataclasses.replace(parameters, **{field: value}) if field != "draw_in" else \
-            dataclasses.replace(parameters, v_low=parameters.v_low - value, v_high=parameters.v_high - value)
-        path = run_ngspice(folder, name, model_sine_deck(values, trial, amplitude, f"{name}.txt", SINE_STOP_S),
+        parameters = trial(value)
+        path = run_ngspice(folder, name, model_sine_deck(values, parameters, amplitude, f"{name}.txt", SINE_STOP_S),
                            f"{name}.txt", command)
         times, out = waveform(path)
         if figure == "shift":
@@ -316,16 +298,21 @@ def fit_slow_and_fast(values, parameters, circuit, folder, report, command):
     x_sat = match("x_sat", drift_measure(values, parameters, folder, command), circuit["drift"],
                   NONE_V, SATURATION_BRACKET_V, report)
     parameters = dataclasses.replace(parameters, x_sat=x_sat)
-    rectify = match("rectify", sine_measure(values, parameters, "rectify", SHIFT_MVPP, "shift", folder, command),
+    rectify = match("rectify", sine_measure(values, lambda value: dataclasses.replace(parameters, rectify=value), SHIFT_MVPP, "shift",
+                                         folder, command),
                     circuit["shift"][SHIFT_MVPP], 0.0, RECTIFY_BRACKET, report)
     parameters = dataclasses.replace(parameters, rectify=rectify)
-    shift_max = match("shift_max", sine_measure(values, parameters, "shift_max", LIMIT_MVPP, "shift", folder, command),
+    shift_max = match("shift_max", sine_measure(values, lambda value: dataclasses.replace(parameters, shift_max=value), LIMIT_MVPP,
+                                           "shift", folder, command),
                       circuit["shift"][LIMIT_MVPP], NONE_V, SHIFT_MAX_BRACKET_V, report)
     parameters = dataclasses.replace(parameters, shift_max=shift_max)
-    draw_in = match("draw_in", sine_measure(values, parameters, "draw_in", LIMIT_MVPP, "thd", folder, command),
+    def drawn_in(amount):
+        return dataclasses.replace(parameters, v_low=parameters.v_low - amount, v_high=parameters.v_high - amount)
+
+    draw_in = match("draw_in", sine_measure(values, drawn_in, LIMIT_MVPP, "thd", folder, command),
                     circuit["thd"][LIMIT_MVPP], 0.0, (LIMIT_LEAST_V, LIMIT_SHARE * min(parameters.v_low, parameters.v_high)),
                     report)
-    return dataclasses.replace(parameters, v_low=parameters.v_low - draw_in, v_high=parameters.v_high - draw_in)
+    return drawn_in(draw_in)
 
 
 def run(values, report, command="ngspice"):
@@ -343,7 +330,7 @@ def run(values, report, command="ngspice"):
     # model small signal and noise
     spectrum = run_ngspice(folder, "model_small_signal", small_signal_deck(values, parameters, "model_spectrum.txt"),
                            "model_spectrum.txt", command)
-    fitted = figures_of(folder / "model_small_signal.log", ["model_gain_db", "model_hp_hz", "model_lp_hz"])
+    fitted = noise.read_figures(folder / "model_small_signal.log", ["model_gain_db", "model_hp_hz", "model_lp_hz"])
     frequency, _, onoise = noise.spectrum(spectrum)
     model_noise = noise.band_rms(frequency, onoise, BAND_LOW_HZ, BAND_HIGH_HZ)
     signed = model.error_pct(model_noise, circuit_noise)
@@ -429,19 +416,8 @@ def run(values, report, command="ngspice"):
 def main(argv=None, environ=None, command="ngspice"):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    lines = []
-    try:
-        values = settings(os.environ if environ is None else environ)
-        figures = run(values, lines.append, command)
-    except (BenchError, model.FitError, search.SearchError, thd.WrdataError, thd.ThdError, noise.NoiseError,
-            ValueError) as error:
-        if lines:
-            print("\n".join(lines))
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
-    print("\n".join(lines))
-    return 0
+    return command_main("model", lambda values, report: run(values, report, command),
+                        os.environ if environ is None else environ)
 
 
 if __name__ == "__main__":

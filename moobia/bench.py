@@ -8,6 +8,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT        = Path(__file__).resolve().parent.parent
@@ -65,21 +66,26 @@ def write_spiceinit(folder, header, extra_osdi=()):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck_head(values, title, pins):
+def head_lines(values, title, includes, extra=()):
+    """Title, includes, extra lines and the supply and bias of a deck."""
     return "\n".join([
         f"* {title}, corner {values['SIGNOFF_CORNER']}",
-        f".include {Path(values['SIGNOFF_HEADER']).resolve()}",
-        f".include {Path(values['SIGNOFF_NETLIST']).resolve()}",
-        f".include {ROOT / 'ip' / 'moobia.spice'}",
-        f".include {ROOT / 'benches' / 'electrode.inc'}",
-        f".include {ROOT / 'benches' / pins}",
+        *[f".include {path}" for path in includes],
         f".param vdd={values['SIGNOFF_VDD']}",
+        *extra,
         "",
         "* supply and bias",
         "vdd   vdd 0 {vdd}",
         "ibias ibias 0 1u",
         "",
     ])
+
+
+def deck_head(values, title, pins):
+    """Head of a deck on the transistors, with its operating-point pins."""
+    return head_lines(values, title, [Path(values["SIGNOFF_HEADER"]).resolve(), Path(values["SIGNOFF_NETLIST"]).resolve(),
+                                      ROOT / "ip" / "moobia.spice", ROOT / "benches" / "electrode.inc",
+                                      ROOT / "benches" / pins])
 
 
 def sine_deck(values, amplitude_mvpp, output, stop_s=0.55):
@@ -139,3 +145,25 @@ def run_ngspice(folder, name, text, output, command="ngspice"):
     if not result.is_file():
         raise BenchError(f"{name}: ngspice wrote no {output} (see {log})")
     return result
+
+
+# ------------------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------------------
+
+def command_main(name, compute, environ):
+    """Run compute(values, report), which returns a dict of figures, and
+    print the report and the figures. Any failure prints what was reported
+    and the error, prints no figure and gives exit status 1."""
+    lines = []
+    try:
+        values = settings(environ)
+        figures = compute(values, lines.append)
+    except (BenchError, ValueError) as error:
+        if lines:
+            print("\n".join(lines))
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    lines += [f"{figure} = {value:.6g}" for figure, value in figures.items()]
+    print("\n".join(lines))
+    return 0

@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from moobia import noise, thd  # noqa: E402
+from moobia import noise, record, thd  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 GAIN_FILE = "{runs}/ac_{corner}/spec/ac/{corner}/gain.txt"
@@ -33,11 +33,6 @@ def gain_curve(runs, corner):
     names, data = thd.read_wrdata(path)
     columns = (thd.column(path, names, data, name) for name in ("frequency", "gain", "phase"))
     return tuple(columns)
-
-
-def waveform(path):
-    names, data = thd.read_wrdata(path)
-    return thd.column(path, names, data, "time"), thd.column(path, names, data, "v(out)")
 
 
 def thd_points(signoff, corner):
@@ -95,7 +90,7 @@ def draw_thd(signoff, out):
 
 def draw_records(axes, folder, records, xlabel):
     for name, label in records:
-        times, out_v = waveform(folder / name)
+        times, out_v = record.read_wrdata(folder / name, "v(out)")
         axes.plot(times, out_v, linewidth=0.6, label=label)
     axes.set_xlabel(xlabel)
     axes.set_ylabel("out (V)")
