@@ -72,22 +72,6 @@ DEVICES = {
     "qd2":   ("pmosHV", 25,   2,  1, "tail",    "tail",  "tail"),
     "qd3":   ("pmosHV", 25,   2,  1, "tail",    "tail",  "tail"),
     "qd4":   ("pmosHV", 25,   2,  1, "tail",    "tail",  "tail"),
-    "lp1":   ("nmos",   60,   15, 6, "loadp",   "loadp", "lp1"),
-    "lp2":   ("nmos",   60,   15, 6, "lp1",     "loadp", "lp2"),
-    "lp3":   ("nmos",   60,   15, 6, "lp2",     "loadp", "lp3"),
-    "lp4":   ("nmos",   60,   15, 6, "lp3",     "loadp", "vss"),
-    "ln1":   ("nmos",   60,   15, 6, "loadn",   "loadn", "ln1"),
-    "ln2":   ("nmos",   60,   15, 6, "ln1",     "loadn", "ln2"),
-    "ln3":   ("nmos",   60,   15, 6, "ln2",     "loadn", "ln3"),
-    "ln4":   ("nmos",   60,   15, 6, "ln3",     "loadn", "vss"),
-    "mp1":   ("nmos",   60,   15, 6, "cp",      "loadp", "mp1"),
-    "mp2":   ("nmos",   60,   15, 6, "mp1",     "loadp", "mp2"),
-    "mp3":   ("nmos",   60,   15, 6, "mp2",     "loadp", "mp3"),
-    "mp4":   ("nmos",   60,   15, 6, "mp3",     "loadp", "vss"),
-    "mn1":   ("nmos",   60,   15, 6, "cn",      "loadn", "mn1"),
-    "mn2":   ("nmos",   60,   15, 6, "mn1",     "loadn", "mn2"),
-    "mn3":   ("nmos",   60,   15, 6, "mn2",     "loadn", "mn3"),
-    "mn4":   ("nmos",   60,   15, 6, "mn3",     "loadn", "vss"),
     "cp":    ("nmos",   20,   5,  8, "out",     "bn",    "cp"),
     "cn":    ("nmos",   20,   5,  8, "pgate",   "vbnc",  "cn"),
     "bnt":   ("pmos",   1.6,  4,  1, "bnt",     "vbp",   "vdd"),
@@ -110,6 +94,25 @@ for level, (drain_d, drain_o, source_d, source_o) in enumerate(
     for half in "ab":
         DEVICES[f"pd{level}{half}"] = ("pmos", 80, 10, 8, drain_d, "pgate", source_d)
         DEVICES[f"po{level}{half}"] = ("pmos", 80, 10, 8, drain_o, "pgate", source_o)
+
+# The 6-finger load and mirror devices are drawn as two halves of 3 fingers,
+# so the four stacks can share a centroid at every level.
+STACKS = {"lp": ("loadp", "loadp"), "ln": ("loadn", "loadn"), "mp": ("cp", "loadp"), "mn": ("cn", "loadn")}
+for stack, (top_drain, gate) in STACKS.items():
+    for level in range(1, 5):
+        drain = top_drain if level == 1 else f"{stack}{level - 1}"
+        source = "vss" if level == 4 else f"{stack}{level}"
+        for half in "ab":
+            DEVICES[f"{stack}{level}{half}"] = ("nmos", 30, 15, 3, drain, gate, source)
+
+# Row-end dummies of the mirror and stack rows, one finger of the same size,
+# every terminal on the supply of their well. LVS drops them as shorted.
+for row in range(1, 4):
+    for side in "lr":
+        DEVICES[f"pdum{row}{side}"] = ("pmos", 10, 10, 1, "vdd", "vdd", "vdd")
+for row in range(1, 5):
+    for side in "lr":
+        DEVICES[f"ndum{row}{side}"] = ("nmos", 10, 15, 1, "vss", "vss", "vss")
 
 # ------------------------------------------------------------------------------
 # Kit PCells
@@ -262,9 +265,12 @@ class Layout:
             self.pad(METALS[high], x, y)
 
     def free(self, x, y0, y1, net):
+        # Stubs of one net either coincide or keep the full distance, since
+        # two vias that nearly overlap make one via of the wrong size (V2.a).
         low, high = min(y0, y1) - 0.5, max(y0, y1) + 0.5
         for sx, sy0, sy1, snet in self.stubs:
-            if snet != net and abs(sx - x) < CLEAR and sy1 > low and sy0 < high:
+            apart = abs(sx - x)
+            if (snet != net or apart > 0.001) and apart < CLEAR and sy1 > low and sy0 < high:
                 return False
         return True
 
@@ -287,6 +293,21 @@ class Layout:
         self.via(1, x, y1)
         self.stubs.append((x, min(y0, y1), max(y0, y1), net))
         channel.touch(net, x)
+
+    def tie_dummy(self, name, ring_x):
+        """Every terminal of a row-end dummy joined to the ring beside it."""
+        placed = self.placed[name]
+        device = placed.device
+        x, y, top = placed.x, placed.y, device.height
+        strips = sorted(device.sources + device.drains)
+        left = ring_x < x
+        outer = x + (strips[0] + 0.08 if left else strips[-1] - 0.08)
+        for strip in device.drains:
+            box(self.top, M1, x + strip - 0.08, y - 0.62, x + strip + 0.08, y)
+        box(self.top, M1, x + strips[0] - 0.2, y - 0.62, x + strips[-1] + 0.2, y - 0.32)
+        gate_end = x + (device.fingers[0] if left else device.fingers[-1])
+        box(self.top, M1, outer, y + top + 0.26, gate_end, y + top + 0.56)
+        box(self.top, M1, ring_x, y - 0.62, outer, y + top + 0.56)
 
     def trunk(self, net, x, channels, extra=()):
         """Metal4 trunk joining the net's tracks in several channels."""
@@ -404,6 +425,9 @@ def main():
     def row_top(names):
         return max(layout.placed[name].y + layout.placed[name].device.height for name in names) + 0.6
 
+    def row_width(names, gap=2.0):
+        return sum(devices[name].width for name in names) + gap * (len(names) - 1)
+
     def to_ring(names, ring_y):
         for name in names:
             placed = layout.placed[name]
@@ -414,8 +438,20 @@ def main():
     # NMOS loads, mirrors and small devices
     # ------------------------------------------------------------------------------
 
-    stack_rows = [["mp4", "mn4", "ln4", "lp4"], ["lp3", "ln3", "mn3", "mp3"],
-                  ["mp2", "mn2", "ln2", "lp2"], ["lp1", "ln1", "mn1", "mp1"]]
+    # The booster trunks pass east of the PMOS mirror, and the small NMOS row
+    # ends short of them.
+    mirror_rows = [[f"pdum{level}l", f"pd{level}a", f"po{level}a", f"po{level}b", f"pd{level}b", f"pdum{level}r"]
+                   for level in range(1, 4)]
+    booster_x = row_width(mirror_rows[0]) + 4.5
+    pitch = 3.0
+
+    # Each row holds one level of all four stacks, mirrored about its middle,
+    # with every mirror beside its load.
+    order = ["lp", "mp", "ln", "mn"]
+    stack_rows = []
+    for row, level in enumerate((4, 3, 2, 1), start=1):
+        halves = [f"{stack}{level}a" for stack in order] + [f"{stack}{level}b" for stack in reversed(order)]
+        stack_rows.append([f"ndum{row}l"] + halves + [f"ndum{row}r"])
     small_row = ["bpl", "sink", "bnld", "bnlo", "cn", "cp", "fol"]
     stack_lanes = [["lp3", "ln3", "mp3", "mn3", "loadp", "loadn"],
                    ["lp2", "ln2", "mp2", "mn2", "loadp", "loadn"],
@@ -439,26 +475,29 @@ def main():
             y = below.top + 2.32
         if level < 3:
             layout.row(stack_rows[level + 1], 0, y)
-    small_width = sum(devices[name].width for name in small_row) + 2.0 * (len(small_row) - 1)
-    layout.row(small_row, nmos_right - small_width, y)
+    layout.row(small_row, booster_x - 1.0 - row_width(small_row), y)
     c0 = channel(row_top(small_row), ["vbn", "vbnc", "bnd", "bn", "bp", "pgate", "vdd", "out"])
     nmos_inner[3] = c0.top + 0.5
     nmos_outer = tap_ring(top, nmos_inner, substrate=True)
 
+    # The small devices have one pin a terminal, so their stubs go first.
     c4, c3, c2, c1 = nmos_channels
-    for level, names in enumerate(stack_rows):
-        above = nmos_channels[level]
-        for name in names:
-            layout.link(name, "g", above)
-            layout.link(name, "d", above)
-            if level > 0:
-                layout.link(name, "s", nmos_channels[level - 1])
     for name in small_row:
         layout.link(name, "g", c0)
         layout.link(name, "s", c1)
     for name in ["bpl", "bnld", "bnlo", "cn", "cp", "fol"]:
         layout.link(name, "d", c0)
     layout.link("sink", "d", c1)
+    for names in stack_rows:
+        layout.tie_dummy(names[0], nmos_inner[0] - 0.2)
+        layout.tie_dummy(names[-1], nmos_inner[2] + 0.2)
+    for level, names in enumerate(stack_rows):
+        above = nmos_channels[level]
+        for name in names[1:-1]:
+            layout.link(name, "g", above)
+            layout.link(name, "d", above)
+            if level > 0:
+                layout.link(name, "s", nmos_channels[level - 1])
     for x in (nmos_inner[0] - 0.5, nmos_inner[2] + 0.5):
         layout.stack(x, c1.lane("vss"), 0, 2)
         c1.touch("vss", x)
@@ -499,8 +538,6 @@ def main():
     # ------------------------------------------------------------------------------
 
     pmos_bottom = band
-    mirror_rows = [["pd1a", "po1a", "po1b", "pd1b"], ["pd2a", "po2a", "po2b", "pd2b"],
-                   ["pd3a", "po3a", "po3b", "pd3b"]]
     small_pmos = ["tail1", "tail2", "tail3", "tail4", "bnt", "bnm", "bnr", "bp", "pdc", "poc"]
     mirror_lanes = [["pgate", "pd1", "po1"], ["pgate", "pd2", "po2"],
                     ["pgate", "pdc", "poc", "vdd", "bnt"]]
@@ -518,16 +555,18 @@ def main():
             y = pmos_channels[-1].top + 2.32
         if level < 2:
             layout.row(mirror_rows[level + 1], 0, y)
-    small_width = sum(devices[name].width for name in small_pmos) + 2.0 * (len(small_pmos) - 1)
-    layout.row(small_pmos, pmos_right - small_width, y)
+    layout.row(small_pmos, pmos_right - row_width(small_pmos), y)
     p4 = channel(row_top(small_pmos), ["vbp", "vbpc", "cp", "cn", "poc", "tail", "bnd", "bn", "bp", "out"])
     p1, p2, p3 = pmos_channels
     pmos_inner = (-1.5, pmos_bottom + 1.0, pmos_right + 1.5, p4.top + 0.5)
     pmos_outer = tap_ring(top, pmos_inner, substrate=False)
     box(top, NWELL, *grow(pmos_outer, 0.5))
 
+    for names in mirror_rows:
+        layout.tie_dummy(names[0], pmos_inner[0] - 0.2)
+        layout.tie_dummy(names[-1], pmos_inner[2] + 0.2)
     for level, names in enumerate(mirror_rows):
-        for name in names:
+        for name in names[1:-1]:
             layout.link(name, "g", pmos_channels[level])
             layout.link(name, "d", pmos_channels[level])
             if level > 0:
@@ -548,7 +587,7 @@ def main():
     # ------------------------------------------------------------------------------
 
     plate = 44.7
-    cap_x = pmos_outer[2] + 8.0
+    cap_x = booster_x + 6 * pitch + 4.0
     cap_y = band + 4.0
     top.add(gdstk.Reference(kit["cap_out"], (cap_x, cap_y)))
 
@@ -556,25 +595,34 @@ def main():
     # Trunks
     # ------------------------------------------------------------------------------
 
+    # inn and inp run between vss shields, fed from the substrate ring by a
+    # Metal3 rail below the quad
     west = quad_outer[0] - 3.0
-    layout.trunk("inn", west, [q1, q2])
-    layout.trunk("inp", west + 1.0, [q1, q2])
+    inputs = {"inn": west, "inp": west + 1.2}
+    for net, x in inputs.items():
+        layout.trunk(net, x, [q1, q2])
+    rail_y = nmos_outer[3] - 0.5
+    shield_top = max(lanes.lane(net) for lanes in (q1, q2) for net in inputs) + 1.0
+    shields = [west - 0.6, west + 0.6, west + 1.8]
+    for x in shields:
+        box(top, M4, x - WIRE / 2, rail_y - 0.15, x + WIRE / 2, shield_top)
+        layout.via(2, x, rail_y)
+    box(top, M3, shields[0] - 0.15, rail_y - WIRE / 2, nmos_inner[0] - 0.5, rail_y + WIRE / 2)
+    layout.stack(nmos_inner[0] - 0.5, rail_y, 0, 2)
     layout.trunk("loadp", quad_outer[2] + 1.5, [c1, c2, c3, c4, q1, q2])
     layout.trunk("loadn", quad_outer[2] + 2.5, [c1, c2, c3, c4, q1, q2])
     layout.trunk("tail", quad_outer[2] + 3.5, [q1, q2, p4])
     layout.trunk("poc", layout.placed["bp"].x - 1.0, [p3, p4])
 
-    # Trunks of the booster and mirror nets are spread to keep their coupling low.
-    middle = 190.0
-    pitch = 3.0
-    layout.trunk("pgate", middle, [c0, p1, p2, p3])
-    layout.trunk("cp", middle + pitch, [c1, p4])
-    layout.trunk("cn", middle + 2 * pitch, [c1, p4])
-    layout.trunk("bn", middle + 3 * pitch, [c0, p4])
-    layout.trunk("bnd", middle + 4 * pitch, [c0, p4])
-    layout.trunk("bp", middle + 5 * pitch, [c0, p4])
+    # Trunks of the booster and mirror nets are spread to keep their coupling
+    # low. They pass east of the PMOS mirror, so that no mirror half lies under
+    # one and the pd and po halves see the same metal above them.
+    for index, (net, channels_joined) in enumerate((("pgate", [c0, p1, p2, p3]), ("cp", [c1, p4]),
+                                                    ("cn", [c1, p4]), ("bn", [c0, p4]),
+                                                    ("bnd", [c0, p4]), ("bp", [c0, p4]))):
+        layout.trunk(net, booster_x + index * pitch, channels_joined)
 
-    vdd_x = middle + 6 * pitch
+    vdd_x = 208.0
     vdd_y = pmos_outer[1] + 0.5
     layout.trunk("vdd", vdd_x, [c0], extra=[vdd_y])
     layout.stack(vdd_x, vdd_y, 0, 3)
@@ -603,8 +651,8 @@ def main():
                               ("vbp", p4), ("vbpc", p4)):
         lane_channel.touch(net, edge)
         layout.label(M3, net, edge, lane_channel.lane(net), size=0.3)
-    layout.label(M4, "inn", west, q1.lane("inn"), size=0.3)
-    layout.label(M4, "inp", west + 1.0, q1.lane("inp"), size=0.3)
+    layout.label(M4, "inn", inputs["inn"], q1.lane("inn"), size=0.3)
+    layout.label(M4, "inp", inputs["inp"], q1.lane("inp"), size=0.3)
     layout.label(M4, "out", out_x, p4.lane("out"), size=0.3)
     layout.label(M4, "vdd", vdd_x, vdd_y, size=0.3)
     layout.label(M5, "vss", vss_x, vss_y + 1.0, size=0.3)
