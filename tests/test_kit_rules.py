@@ -232,6 +232,95 @@ def test_stacked_lines_count_each_gap_once(tmp_path):
     assert result["value"] == pytest.approx(0.23, abs=1e-6)
 
 
+# A run split by a jog is one run. Every piece of the failing cases is
+# shorter than the run limit.
+
+# layer, width, spaces, lengths, jogged, rule, fails, least space
+JOG_CASES = [
+    ("Metal2",    0.5, [0.23, 0.20], [0.6, 0.6],   "neighbour", "Mn.e",   True,  0.23),
+    ("Metal2",    0.5, [0.23, 0.25], [0.6, 0.6],   "neighbour", "Mn.e",   False, 0.25),
+    ("Metal2",    0.5, [0.23, 0.20], [0.5, 0.4],   "neighbour", "Mn.e",   False, None),
+    ("Metal2",    0.5, [0.22, 0.23], [0.7, 0.7],   "wide",      "Mn.e",   True,  0.23),
+    ("Metal2",    0.5, [0.23, 0.26], [0.7, 0.7],   "wide",      "Mn.e",   False, 0.26),
+    ("Metal1",    0.5, [0.21, 0.20], [0.6, 0.6],   "neighbour", "M1.e",   True,  0.21),
+    ("Metal1",    0.5, [0.21, 0.23], [0.6, 0.6],   "neighbour", "M1.e",   False, 0.23),
+    ("Metal4",   11.0, [0.59, 0.58], [6.0, 6.0],   "neighbour", "Mn.f",   True,  0.59),
+    ("Metal4",   11.0, [0.59, 0.58], [5.0, 4.0],   "neighbour", "Mn.f",   False, None),
+    ("TopMetal2", 6.0, [4.9, 4.8],   [30.0, 30.0], "neighbour", "TM2.bR", True,  4.9),
+    ("TopMetal2", 6.0, [4.9, 5.2],   [30.0, 30.0], "neighbour", "TM2.bR", False, 5.2),
+]
+
+
+@pytest.mark.parametrize("layer, width, spaces, lengths, jogged, rule, fails, least", JOG_CASES)
+def test_run_split_by_jog(tmp_path, layer, width, spaces, lengths, jogged, rule, fails, least):
+    path = cases.jog_case(tmp_path / "jog.gds", layer, width, spaces, lengths, jogged)
+    result = row(path, rule, layer)
+    if least is None:
+        assert result["value"] is None
+    else:
+        assert result["value"] == pytest.approx(least, abs=1e-6)
+    assert result["violations"] == (1 if fails else 0)
+    assert failing(path) == ({(rule, layer)} if fails else set())
+
+
+# The run follows the space round the inner and the outer corner of an L.
+@pytest.mark.parametrize("space, facing, outer, violations, least", [
+    (0.23, 0.6,  False, 1, 0.23),
+    (0.23, 0.45, False, 0, None),
+    (0.25, 0.6,  False, 0, 0.25),
+    (0.23, 0.6,  True,  1, 0.23),
+    (0.23, 0.45, True,  0, None),
+    (0.25, 0.6,  True,  0, 0.25),
+])
+def test_l_shaped_line(tmp_path, space, facing, outer, violations, least):
+    path = cases.corner_case(tmp_path / "corner.gds", "Metal2", 0.5, space, facing, outer)
+    result = row(path, "Mn.e", "Metal2")
+    if least is None:
+        assert result["value"] is None
+    else:
+        assert result["value"] == pytest.approx(least, abs=1e-6)
+    assert result["violations"] == violations
+    assert failing(path) == ({("Mn.e", "Metal2")} if violations else set())
+
+
+@pytest.mark.parametrize("notches, depths, violations, least", [
+    ([0.23],       [1.2],      1, 0.23),
+    ([0.23],       [0.8],      0, None),
+    ([0.25],       [1.2],      0, 0.25),
+    ([0.23, 0.20], [0.6, 0.6], 1, 0.23),
+    ([0.23, 0.30], [0.6, 0.6], 0, 0.30),
+])
+def test_notch(tmp_path, notches, depths, violations, least):
+    path = cases.notch_case(tmp_path / "notch.gds", "Metal2", notches, depths)
+    result = row(path, "Mn.e", "Metal2")
+    if least is None:
+        assert result["value"] is None
+    else:
+        assert result["value"] == pytest.approx(least, abs=1e-6)
+    assert result["violations"] == violations
+
+
+# Only TopMetal2 outside IND is a wide line, and its neighbour is checked
+# wherever it lies.
+@pytest.mark.parametrize("widths, space, inside, cover, violations, least", [
+    ([6.0, 6.0], 4.9, {1},    None, 1, 4.9),
+    ([6.0, 6.0], 5.1, {1},    None, 0, 5.1),
+    ([6.0, 2.0], 4.9, {1},    None, 1, 4.9),
+    ([6.0, 2.0], 4.9, {0},    None, 0, None),
+    ([6.0, 6.0], 4.9, {0, 1}, None, 0, None),
+    ([6.0, 2.0], 4.9, {0},    15.0, 0, None),
+    ([6.0, 2.0], 4.9, {0},    5.0,  1, 4.9),
+])
+def test_inductor_marker(tmp_path, widths, space, inside, cover, violations, least):
+    path = cases.inductor_case(tmp_path / "ind.gds", widths, space, 60.0, inside, cover)
+    result = row(path, "TM2.bR", "TopMetal2")
+    if least is None:
+        assert result["value"] is None
+    else:
+        assert result["value"] == pytest.approx(least, abs=1e-6)
+    assert result["violations"] == violations
+
+
 # ------------------------------------------------------------------------------
 # Command line and bad input
 # ------------------------------------------------------------------------------
@@ -257,6 +346,9 @@ def test_generator_writes_standard_set(tmp_path):
     assert kit_rules.main([str(made["lu_21"])]) == 1
     assert kit_rules.main([str(made["m1_narrow_020"])]) == 0
     assert kit_rules.main([str(made["tm2_490"])]) == 1
+    for kind in ("m2_jog", "m2_l", "m2_notch", "tm2_ind"):
+        assert kit_rules.main([str(made[f"{kind}_fail"])]) == 1
+        assert kit_rules.main([str(made[f"{kind}_pass"])]) == 0
 
 
 @pytest.mark.parametrize("maker, message", [

@@ -6,7 +6,12 @@
 LU.b (every part of N+ Activ outside NWell within 20 um of a contacted
 substrate tie) and the spacing beside wide metal lines (M1.e, M1.f, Mn.e,
 Mn.f, TM2.bR). Exits 0 when both rules hold, 1 on a violation and 2 when the
-check cannot run."""
+check cannot run.
+
+The parallel run of a wide-line space is the stretch over which the space
+stays below the limit, followed across jogs and round corners, and a notch
+counts as a space. TopMetal2 inside IND is never a wide line but is
+still checked as the neighbour of one outside."""
 
 import argparse
 import math
@@ -228,34 +233,88 @@ def unique_pairs(pairs):
     return list(unique.values())
 
 
-def wide_spacing(metal, width, run, search):
-    """Edge pairs closer than search (dbu) beside the parts of metal wider
-    than width, over a parallel run longer than run.
+def wide_part(metal, width):
+    """Parts of metal wider than width (dbu)."""
+    half = width // 2
+    return metal.sized(-half).sized(half)
+
+
+def facing_pairs(metal, wide, search):
+    """Edge pairs closer than search (dbu) between metal and the wide lines,
+    each cut to the common projection of its two edges.
 
     Shielding is off because the wide part coincides with its own metal,
     which would otherwise hide every pair of two wide lines."""
-    half = width // 2
-    wide = metal.sized(-half).sized(half)
     if wide.is_empty():
-        return wide, []
-    pairs = metal.separation_check(wide, search, False, db.Region.Euclidian, None, run + 1, None, False)
-    return wide, unique_pairs(pairs)
+        return []
+    pairs = metal.separation_check(wide, search, False, db.Region.Projection, None, None, None, False)
+    return unique_pairs(pairs)
+
+
+def forward(edge):
+    return edge if edge.dx() > 0 or (edge.dx() == 0 and edge.dy() > 0) else edge.swapped_points()
+
+
+def stretches(pairs):
+    """Lengths (dbu) of the stretches formed by the given edge pairs.
+
+    Gaps that meet at a jog or a corner touch, so each gap is grown
+    by one dbu before they are joined. The length of a stretch is the mean
+    of what its two sides cover."""
+    gaps = [db.Region(pair.polygon(0)) for pair in pairs]
+    grown = [gap.sized(1) for gap in gaps]
+    parent = list(range(len(pairs)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(len(pairs)):
+        for second in range(first + 1, len(pairs)):
+            if grown[first].bbox().overlaps(gaps[second].bbox()) and not (grown[first] & gaps[second]).is_empty():
+                parent[root(second)] = root(first)
+
+    groups = {}
+    for index, pair in enumerate(pairs):
+        groups.setdefault(root(index), []).extend((forward(pair.first), forward(pair.second)))
+    lengths = []
+    for edges in groups.values():
+        covered = db.Edges()
+        for edge in edges:
+            covered.insert(edge)
+        lengths.append(covered.merged().length() / 2)
+    return lengths
+
+
+def least_space(pairs, run):
+    """Least space d such that the space stays at or below d over a stretch
+    longer than run, or None."""
+    for distance in sorted({pair.distance() for pair in pairs}):
+        if any(length > run for length in stretches([pair for pair in pairs if pair.distance() <= distance])):
+            return distance
+    return None
 
 
 def check_spacing(layout, cell, rule, layer, width, run, space):
     drawn = flat_region(layout, cell, layer)
-    metal = drawn - flat_region(layout, cell, "IND") if layer == "TopMetal2" else drawn
+    # As in the kit deck, only TopMetal2 outside IND can be the wide line,
+    # while its neighbour may lie inside.
+    outside = drawn - flat_region(layout, cell, "IND") if layer == "TopMetal2" else drawn
     limit = to_dbu(layout, space)
-    search = to_dbu(layout, SEARCH_FACTOR * space)
-    wide, pairs = wide_spacing(metal, to_dbu(layout, width), to_dbu(layout, run), search)
-    distances = [pair.distance() for pair in pairs]
+    length = to_dbu(layout, run)
+    wide = wide_part(outside, to_dbu(layout, width))
+    pairs = facing_pairs(drawn, wide, to_dbu(layout, SEARCH_FACTOR * space))
+    least = least_space(pairs, length)
+    close = [pair for pair in pairs if pair.distance() < limit]
     result = {"rule": rule, "layer": layer, "limit": space, "shapes": drawn.count(),
               "wide": wide.count(), "search": SEARCH_FACTOR * space,
-              "value": min(distances) * layout.dbu if distances else None,
-              "violations": sum(1 for distance in distances if distance < limit)}
+              "value": least * layout.dbu if least is not None else None,
+              "violations": sum(1 for stretch in stretches(close) if stretch > length)}
     if drawn.is_empty():
         result["note"] = "no shapes"
-    elif metal.is_empty():
+    elif outside.is_empty():
         result["note"] = "all inside IND"
     elif wide.is_empty():
         result["note"] = f"no line wider than {width:g} um"

@@ -176,6 +176,82 @@ def gaps_case(path, layer, spaces, width=0.5, run=2.0, pitch=5.0):
     return write(path, shapes)
 
 
+def jog_case(path, layer, width, spaces, lengths, jogged="neighbour", neighbour=0.2):
+    """A wide line beside a neighbour, the space between them stepping at a
+    jog from one piece of the run to the next. Piece i is lengths[i] long at
+    spaces[i]. The jog lies in the neighbour's lower edge, or with
+    jogged="wide" in the wide line's upper edge."""
+    total = sum(lengths)
+    deepest = max(spaces)
+    shapes = []
+    x = 0.0
+    for index, (space, length) in enumerate(zip(spaces, lengths)):
+        x1 = x - (1.0 if index == 0 else 0.0)
+        x2 = x + length + (1.0 if index == len(lengths) - 1 else 0.0)
+        if jogged == "wide":
+            shapes.append((layer, x1, 0.0, x2, width + deepest - space))
+        else:
+            shapes.append((layer, x, width + space, x + length, width + deepest + neighbour))
+        x += length
+    if jogged == "wide":
+        shapes.append((layer, 0.0, width + deepest, total, width + deepest + neighbour))
+    else:
+        shapes.append((layer, -1.0, 0.0, total + 1.0, width))
+    return write(path, shapes)
+
+
+def corner_case(path, layer, width, space, facing, outer=False, neighbour=0.2):
+    """A wide L-shaped line with its inner corner at the origin. The
+    neighbour is a block in that corner, space from both arms and facing
+    each over facing, or with outer=True an L round the outer corner at
+    space, facing each arm over facing."""
+    reach = space + facing + 1.0
+    shapes = [(layer, -width, -width, 0.0, reach), (layer, -width, -width, reach, 0.0)]
+    if outer:
+        gap = width + space
+        shapes += [(layer, -gap - neighbour, -gap - neighbour, facing - width, -gap),
+                   (layer, -gap - neighbour, -gap - neighbour, -gap, facing - width)]
+    else:
+        shapes.append((layer, space, space, space + facing, space + facing))
+    return write(path, shapes)
+
+
+def notch_case(path, layer, notches, depths, width=2.0, length=6.0):
+    """A wide line with a notch cut down from its upper edge. The notch is
+    notches[i] wide over depths[i], the pieces taken from the top down with
+    their left sides in line, so its right side jogs between pieces."""
+    left = length / 2
+    bottom = width - sum(depths)
+    shapes = [(layer, 0.0, 0.0, left, width), (layer, left, 0.0, left + max(notches), bottom)]
+    y = width
+    for notch, depth in zip(notches, depths):
+        shapes.append((layer, left + notch, y - depth, length, y))
+        y -= depth
+    shapes.append((layer, left + max(notches), 0.0, length, width))
+    return write(path, shapes)
+
+
+def inductor_case(path, widths, space, run, inside, cover=None):
+    """Two TopMetal2 lines as in lines_case, with IND drawn 1 um round each
+    line whose index is in inside. cover limits the IND of the lower line
+    to x from -1 to cover."""
+    path = lines_case(path, "TopMetal2", widths, [space], run)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    marker = layout.layer(*LAYERS["IND"])
+    y = 0.0
+    for index, width in enumerate(widths):
+        if index:
+            y += space
+        if index in inside:
+            right = cover if index == 0 and cover is not None else run + 1.0
+            cell.shapes(marker).insert(box(-1.0, y - 1.0, right, y + width + 1.0))
+        y += width
+    layout.write(str(path))
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Files that must not pass
 # ------------------------------------------------------------------------------
@@ -231,6 +307,14 @@ def write_all(folder):
         "m3_059":        lines_case(folder / "m3_059.gds", "Metal3", [11.0, 11.0], [0.59], 12.0),
         "tm2_510":       lines_case(folder / "tm2_510.gds", "TopMetal2", [6.0, 6.0], [5.1], 60.0),
         "tm2_490":       lines_case(folder / "tm2_490.gds", "TopMetal2", [6.0, 6.0], [4.9], 60.0),
+        "m2_jog_fail":   jog_case(folder / "m2_jog_fail.gds", "Metal2", 0.5, [0.23, 0.20], [0.6, 0.6]),
+        "m2_jog_pass":   jog_case(folder / "m2_jog_pass.gds", "Metal2", 0.5, [0.23, 0.25], [0.6, 0.6]),
+        "m2_l_fail":     corner_case(folder / "m2_l_fail.gds", "Metal2", 0.5, 0.23, 0.6),
+        "m2_l_pass":     corner_case(folder / "m2_l_pass.gds", "Metal2", 0.5, 0.23, 0.45),
+        "m2_notch_fail": notch_case(folder / "m2_notch_fail.gds", "Metal2", [0.23], [1.2]),
+        "m2_notch_pass": notch_case(folder / "m2_notch_pass.gds", "Metal2", [0.23], [0.8]),
+        "tm2_ind_fail":  inductor_case(folder / "tm2_ind_fail.gds", [6.0, 6.0], 4.9, 60.0, {1}),
+        "tm2_ind_pass":  inductor_case(folder / "tm2_ind_pass.gds", [6.0, 2.0], 4.9, 60.0, {0}),
         "garbled":       garbled_case(folder / "garbled.gds"),
         "empty":         empty_case(folder / "empty.gds"),
     }
