@@ -37,7 +37,7 @@ def test_sums_both_orders(tmp_path, capsys):
 
 def test_continuation_and_unit(tmp_path):
     total, found = coupling.coupling(NETLIST, "inn", "tail")
-    assert found and total == pytest.approx(1e-13)
+    assert found and total == pytest.approx(1e-13, rel=1e-9, abs=0)
 
 
 def test_bound_fails_above(tmp_path, capsys):
@@ -46,12 +46,22 @@ def test_bound_fails_above(tmp_path, capsys):
     assert coupling.main([str(path), "out", "inn", "--max-ff", "3.9"]) == 1
 
 
-def test_no_capacitor_is_zero(tmp_path, capsys):
+def test_no_capacitor_between_is_none_extracted(tmp_path, capsys):
     path = tmp_path / "ota.spice"
     path.write_text(NETLIST)
-    assert coupling.main([str(path), "vdd", "inp"]) == 0
+    assert coupling.main([str(path), "vdd", "inp", "--max-ff", "5"]) == 0
     out = capsys.readouterr().out
-    assert "no capacitor joins" in out and "coupling_ff = 0" in out
+    assert "coupling: none extracted between vdd and inp" in out
+    assert "coupling_ff" not in out
+
+
+def test_netlist_without_capacitors_fails(tmp_path, capsys):
+    path = tmp_path / "ota.spice"
+    path.write_text("\n".join(line for line in NETLIST.splitlines() if not line.startswith(("C", "+"))) + "\n")
+    assert coupling.main([str(path), "out", "inn", "--max-ff", "5"]) == 2
+    captured = capsys.readouterr()
+    assert "no capacitor" in captured.err
+    assert "coupling_ff" not in captured.out
 
 
 @pytest.mark.parametrize("text", [NETLIST.replace("2.5f", "lots"), NETLIST.replace("Cw1 inn out 2.5f", "Cw1 inn out")])

@@ -3,7 +3,12 @@
 # coupling.py: capacitance between two nets of a netlist
 # ------------------------------------------------------------------------------
 """Sums the capacitors joining two nets of an extracted SPICE netlist and
-prints the total as coupling_ff. With --max-ff it exits 1 above that bound."""
+prints the total as coupling_ff. With --max-ff it exits 1 above that bound.
+
+Magic writes only the coupling capacitors that it extracts, so two nets with
+none between them are reported as none extracted, which is within any bound.
+A netlist that holds no capacitor at all was not extracted for capacitance
+and fails with exit status 2, as a missing net or an unreadable line does."""
 
 import argparse
 import re
@@ -33,7 +38,7 @@ def coupling(text, first, second):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    nets, total, found = set(), 0.0, False
+    nets, total, found, capacitors = set(), 0.0, False, 0
     for number, line in enumerate(lines, start=1):
         words = line.split()
         if not words or words[0].startswith(("*", ".")):
@@ -44,6 +49,7 @@ def coupling(text, first, second):
         if words[0][0] in "cC":
             if len(words) < 4:
                 raise CouplingError(f"line {number}: capacitor {words[0]} has {len(words) - 1} fields")
+            capacitors += 1
             ends = {words[1], words[2]}
             if ends == {first, second}:
                 total += farads(words[3], f"line {number}")
@@ -51,6 +57,8 @@ def coupling(text, first, second):
     missing = [net for net in (first, second) if net not in nets]
     if missing:
         raise CouplingError(f"no net {', '.join(missing)} in the netlist")
+    if not capacitors:
+        raise CouplingError("the netlist holds no capacitor")
     return total, found
 
 
@@ -68,9 +76,10 @@ def main(argv=None):
     except CouplingError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 2
-    total_ff = total * 1e15
     if not found:
-        print(f"# no capacitor joins {args.first} and {args.second}")
+        print(f"coupling: none extracted between {args.first} and {args.second}")
+        return 0
+    total_ff = total * 1e15
     print(f"coupling_ff = {total_ff:.4g}")
     if args.max_ff is not None and total_ff > args.max_ff:
         print(f"coupling: {total_ff:.4g} fF between {args.first} and {args.second}, above {args.max_ff:g} fF",
