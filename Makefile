@@ -13,12 +13,19 @@ KIT_LVS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 all: function
 
+# Runs of their own keep build/signoff/moobia for the sign-off run's records.
 function: layout model
-	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) function --corner $(CORNER) --out build/function/$(CORNER)
 
 # one bench at one corner: make sim BENCH=ac CORNER=ff_hot
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifeq ($(BENCH),)
+$(error make sim needs a bench, such as make sim BENCH=ac CORNER=ff_hot)
+endif
+endif
+
 sim: layout model
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 test: layout model kit-rules coupling
 	python3 -m pytest -q tests
@@ -33,8 +40,9 @@ gmid:
 pins:
 	python3 tools/pins.py
 
-# Datasheet curves: nominal ac and noise runs at each corner, and the THD
-# search and ECG records of the last signoff run of moobia.toml.
+# Datasheet curves: nominal ac and noise runs at each corner under
+# build/plots, and the THD search and ECG records of the last signoff run of
+# moobia.toml.
 plots: layout model
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    signoff sim $(CONFIG) ac --corner $$corner --samples 0 --out build/plots/ac_$$corner || exit 1; \
