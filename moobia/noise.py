@@ -100,6 +100,11 @@ def density_at(frequency, density, at):
     return np.where(np.isfinite(result), result, 0.0)
 
 
+def check_density(density):
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("noise density must be finite and not negative")
+
+
 def check_band(frequency, low, high):
     if not 0 < low < high:
         raise NoiseError(f"band {low:g} to {high:g} Hz is empty")
@@ -112,6 +117,7 @@ def band_power(frequency, density, low, high):
     """Integral of density squared (V^2) from low to high, power law on every interval."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
+    check_density(density)
     check_band(frequency, low, high)
     inside = (frequency > low) & (frequency < high)
     points = np.concatenate([[low], frequency[inside], [high]])
@@ -138,6 +144,7 @@ def folded_power(frequency, density, rate, low, high):
     Images above the last simulated frequency are not counted."""
     if not 0 < low < high <= rate / 2:
         raise NoiseError(f"band {low:g} to {high:g} Hz does not fit below {rate / 2:g} Hz")
+    check_density(np.asarray(density, dtype=float))
     check_band(frequency, low, high)
     top = frequency[-1]
     grid = np.geomspace(low, high, FOLD_POINTS)

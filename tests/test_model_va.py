@@ -133,7 +133,7 @@ def test_noise_of_the_model(folder):
     frequency, inoise, _ = noise.spectrum(path)
     for at in (1.0, 10.0, 1e3):
         expected = math.sqrt(KNOWN.white + KNOWN.flicker / at)
-        assert noise.density_at(frequency, inoise, at) == pytest.approx(expected, rel=0.01)
+        assert noise.density_at(frequency, inoise, at) == pytest.approx(expected, rel=0.01, abs=0)
     white, flicker = model.fit_noise(frequency, inoise, 1, 2e3)
-    assert white == pytest.approx(KNOWN.white, rel=0.02)
-    assert flicker == pytest.approx(KNOWN.flicker, rel=0.02)
+    assert white == pytest.approx(KNOWN.white, rel=0.02, abs=0)
+    assert flicker == pytest.approx(KNOWN.flicker, rel=0.02, abs=0)

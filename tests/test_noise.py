@@ -76,20 +76,20 @@ def test_flat_spectrum_known_rms():
     frequency = ngspice_grid()
     density = np.full_like(frequency, 100e-9)
     expected = 100e-9 * math.sqrt(249)
-    assert noise.band_rms(frequency, density, 1, 250) == pytest.approx(expected, rel=1e-9)
+    assert noise.band_rms(frequency, density, 1, 250) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_doubled_density_is_seen():
     frequency = ngspice_grid()
     doubled = noise.band_rms(frequency, np.full_like(frequency, 200e-9), 1, 250)
-    assert doubled == pytest.approx(2 * 100e-9 * math.sqrt(249), rel=1e-9)
-    assert doubled != pytest.approx(100e-9 * math.sqrt(249), rel=0.05)
+    assert doubled == pytest.approx(2 * 100e-9 * math.sqrt(249), rel=1e-9, abs=0)
+    assert doubled != pytest.approx(100e-9 * math.sqrt(249), rel=0.05, abs=0)
 
 
 def test_flicker_spectrum_is_exact():
     frequency = ngspice_grid()
     density = 1e-6 / np.sqrt(frequency)
-    assert noise.band_power(frequency, density, 1, 250) == pytest.approx(1e-12 * math.log(250), rel=1e-9)
+    assert noise.band_power(frequency, density, 1, 250) == pytest.approx(1e-12 * math.log(250), rel=1e-9, abs=0)
 
 
 def test_band_outside_spectrum():
@@ -103,8 +103,8 @@ def test_folding_counts_images():
     density = np.full_like(frequency, 100e-9)
     baseband = 1e-14 * 249
     # 10 images below and 9 above the multiples of 1 kHz reach 10 kHz, 2 and 2 of 4 kHz.
-    assert noise.folded_power(frequency, density, 1000, 1, 250) == pytest.approx(20 * baseband, rel=1e-6)
-    assert noise.folded_power(frequency, density, 4000, 1, 250) == pytest.approx(5 * baseband, rel=1e-6)
+    assert noise.folded_power(frequency, density, 1000, 1, 250) == pytest.approx(20 * baseband, rel=1e-6, abs=0)
+    assert noise.folded_power(frequency, density, 4000, 1, 250) == pytest.approx(5 * baseband, rel=1e-6, abs=0)
 
 
 def test_nef_known_value():
@@ -139,7 +139,7 @@ def test_largest_contributions_in_both_orders():
     for totals in (forward, backward):
         ranked = noise.largest_contributions(frequency, totals, 1, 250, 5)
         assert [name for name, _ in ranked] == ["d", "f", "b", "e", "c"]
-        assert ranked[0][1] == pytest.approx(6e-6 * math.sqrt(249), rel=1e-9)
+        assert ranked[0][1] == pytest.approx(6e-6 * math.sqrt(249), rel=1e-9, abs=0)
 
 
 def test_device_label():
@@ -222,6 +222,32 @@ def test_post_refuses_zero_density(tmp_path, capsys, monkeypatch):
     status, figures, _, error = run_post(tmp_path, capsys, monkeypatch)
     assert status == 1 and not figures
     assert "inoise_spectrum is not positive" in error
+
+
+@pytest.mark.parametrize("name", ["spectrum.txt", "contributions.txt"])
+def test_post_refuses_negative_density(tmp_path, capsys, monkeypatch, name):
+    frequency = write_bench(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines(keepends=True)
+    words = lines[30].split()
+    words[-1] = "-" + words[-1]
+    lines[30] = " " + " ".join(words) + " \n"
+    path.write_text("".join(lines))
+    status, figures, _, error = run_post(tmp_path, capsys, monkeypatch)
+    assert status == 1 and not figures
+    assert f"negative density in column 'onoise_spectrum' at {frequency[29]:g} Hz" in error
+
+
+@pytest.mark.parametrize("integral", ["band", "folded"])
+def test_negative_density_fails(integral):
+    frequency = bench_grid()
+    density = np.full_like(frequency, 100e-9)
+    density[30] = -100e-9
+    with pytest.raises(noise.NoiseError, match="not negative"):
+        if integral == "band":
+            noise.band_power(frequency, density, 1, 250)
+        else:
+            noise.folded_power(frequency, density, 1000, 1, 250)
 
 
 def test_post_needs_environment(tmp_path, capsys, monkeypatch):
