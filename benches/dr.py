@@ -17,8 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import noise, search, thd  # noqa: E402
-from moobia.bench import OSDI_FOLDER, command_main, deck_head, run_ngspice, settings, write_spiceinit  # noqa: E402,F401
-from moobia.bench import sine_deck as thd_deck  # noqa: E402
+from moobia.bench import command_main, noise_deck, run_ngspice, sine_deck, write_spiceinit  # noqa: E402
 
 F0_HZ          = 40.0
 PERIODS        = 2
@@ -31,33 +30,6 @@ BAND_HIGH_HZ   = 250.0
 
 
 # ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def noise_deck(values, output):
-    return deck_head(values, "dynamic range, input-referred noise", "pins_ac.inc") + f"""
-* electrodes, signal on the positive side only
-vsp sp 0 dc 25m ac 1
-vsn sn 0 dc -25m
-xep sp inp electrode
-xen sn inn electrode
-
-xdut vdd 0 inp inn out ibias moobia
-xadc out adc_cap
-
-.option reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(out) vsp dec 20 0.5 2e5
-setplot noise1
-wrdata {output} inoise_spectrum onoise_spectrum
-.endc
-.end
-"""
-
-
-# ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
 
@@ -66,7 +38,7 @@ def dynamic_range(values, report=print, command="ngspice"):
     write_spiceinit(folder, values["SIGNOFF_HEADER"])
 
     # noise
-    spectrum_file = run_ngspice(folder, "dr_noise", noise_deck(values, "dr_spectrum.txt"), "dr_spectrum.txt", command)
+    spectrum_file = run_ngspice(folder, "dr_noise", noise_deck(values, "dr_spectrum.txt", "dynamic range, input-referred noise"), "dr_spectrum.txt", command)
     frequency, inoise, _ = noise.spectrum(spectrum_file)
     noise_rms = noise.band_rms(frequency, inoise, BAND_LOW_HZ, BAND_HIGH_HZ)
     report(f"# input-referred noise over 1 Hz to 250 Hz: {noise_rms * 1e6:.6g} uVrms")
@@ -78,7 +50,7 @@ def dynamic_range(values, report=print, command="ngspice"):
         nonlocal count
         count += 1
         output = f"dr_thd_{count}.txt"
-        waveform = run_ngspice(folder, f"dr_thd_{count}", thd_deck(values, amplitude_mvpp, output), output, command)
+        waveform = run_ngspice(folder, f"dr_thd_{count}", sine_deck(values, amplitude_mvpp, output), output, command)
         percent, _ = thd.measure_file(waveform, "v(out)", F0_HZ, PERIODS)
         report(f"# transient {count}: {amplitude_mvpp:.6g} mVpp gives {percent:.6g}% THD")
         return percent

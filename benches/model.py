@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import ecg, model, noise, record, search, thd  # noqa: E402
-from moobia.bench import (BenchError, command_main, deck_head, head_lines, run_ngspice, settings,  # noqa: E402,F401
-                          sine_deck, write_spiceinit)
+from moobia.bench import (BenchError, command_main, frame, noise_deck, run_ngspice, sine_deck,  # noqa: E402
+                          transient_deck, write_spiceinit)
 
 MODEL_OSDI           = ROOT / "build" / "model" / "moobia.osdi"
 F0_HZ                = 40.0
@@ -49,7 +49,6 @@ BAND_HIGH_HZ         = 250.0
 SHAPE_HIGH_HZ        = 2e3
 NOMINAL_GAIN         = 100.0
 RECORD_STEP_S        = 0.25e-3
-SINE_STEP_S          = 50e-6
 SHORT_SKIP_S         = 0.5
 LONG_SKIP_S          = 2.0
 LINEAR_WINDOW_DB     = 1.0
@@ -65,43 +64,16 @@ SHORT_S              = 2.0
 # Decks
 # ------------------------------------------------------------------------------
 
-def model_head(values, parameters, title):
-    return head_lines(values, f"{title}, model fitted", [Path(values["SIGNOFF_HEADER"]).resolve(),
-                                                           ROOT / "benches" / "electrode.inc"], [parameters.card()])
-
-
-def frame(values, parameters, title, pins):
-    """Head, electrode cell and amplifier line of a transistor deck (no
-    parameters) or of a model deck."""
-    if parameters is None:
-        return deck_head(values, title, pins), "electrode", "xdut vdd 0 inp inn out ibias moobia"
-    return model_head(values, parameters, title), "electrode_quiet", "ndut vdd 0 inp inn out ibias moobia_fit"
-
-
 def small_signal_deck(values, parameters, output):
+    """Operating point (transistors only), ac corners and the noise bench."""
     source = "circuit" if parameters is None else "model"
-    head, electrode, amplifier = frame(values, parameters, f"{source} operating point, gain and noise", "pins_ac.inc")
     operating_point = """op
 let supply_ua = -i(vdd) * 1e6
 let rest_v = v(out)
 echo "circuit_supply_ua = $&supply_ua"
 echo "circuit_rest_v = $&rest_v"
 """ if parameters is None else ""
-    return head + f"""
-* electrodes, signal on the positive side only
-vsp sp 0 dc 25m ac 1
-vsn sn 0 dc -25m
-xep sp inp {electrode}
-xen sn inn {electrode}
-
-{amplifier}
-xadc out adc_cap
-
-.option reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-{operating_point}ac dec 40 0.01 1e6
+    analyses = operating_point + f"""ac dec 40 0.01 1e6
 let gain = vdb(out)
 meas ac gain_at_40 find gain at=40
 let edge = gain_at_40 - 3
@@ -110,12 +82,8 @@ meas ac lp_edge when gain=edge fall=last
 echo "{source}_gain_db = $&gain_at_40"
 echo "{source}_hp_hz = $&hp_edge"
 echo "{source}_lp_hz = $&lp_edge"
-noise v(out) vsp dec 20 0.5 2e5
-setplot noise1
-wrdata {output} inoise_spectrum onoise_spectrum
-.endc
-.end
 """
+    return noise_deck(values, output, f"{source} operating point, gain and noise", parameters, analyses)
 
 
 def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
@@ -130,59 +98,25 @@ def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
     return paths, times, heart, beats
 
 
-def transient(head, electrode, amplifier, sources, stop_s, step_s, output):
-    return head + f"""
-{sources}
-xep sp inp {electrode}
-xen sn inn {electrode}
-
-{amplifier}
-xadc out adc_cap
-
-.option reltol=1e-4 method=gear
-.control
-set wr_singlescale
-set wr_vecnames
-save out
-tran {step_s:g} {stop_s:g} 0 {step_s:g}
-wrdata {output} v(out)
-.endc
-.end
-"""
-
-
 def record_deck(values, parameters, sources, stop_s, output):
     head, electrode, amplifier = frame(values, parameters, f"ECG record, {stop_s:g} s", "pins_tran.inc")
     lines = f"* electrodes, ECG on a drifting offset\n.include {sources[0]}\n.include {sources[1]}"
-    return transient(head, electrode, amplifier, lines, stop_s, RECORD_STEP_S, output)
+    return transient_deck(head, electrode, amplifier, lines, stop_s, f"{RECORD_STEP_S:g}", output)
 
 
 def drift_deck(values, parameters, output):
     head, electrode, amplifier = frame(values, parameters, "rising drift", "pins_tran.inc")
     lines = (f"* electrodes, {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s differential drift from a 50 mV offset\n"
              f"vsp sp 0 pwl(0 25m {DRIFT_STOP_S:g} {25e-3 + DRIFT_VOLTS:.9g})\nvsn sn 0 dc -25m")
-    return transient(head, electrode, amplifier, lines, DRIFT_STOP_S, DRIFT_STEP_S, output)
-
-
-def model_sine_deck(values, parameters, amplitude_mvpp, output, stop_s=0.55):
-    head, electrode, amplifier = frame(values, parameters, f"40 Hz at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc")
-    side_peak_mv = amplitude_mvpp / 4
-    lines = (f"* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset\n"
-             f"vsp sp 0 dc 25m  sin(25m {side_peak_mv:.9g}m 40)\n"
-             f"vsn sn 0 dc -25m sin(-25m -{side_peak_mv:.9g}m 40)")
-    return transient(head, electrode, amplifier, lines, stop_s, SINE_STEP_S, output)
+    return transient_deck(head, electrode, amplifier, lines, DRIFT_STOP_S, f"{DRIFT_STEP_S:g}", output)
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def waveform(path):
-    return record.read_wrdata(path, "v(out)")
-
-
 def record_figures(path, rest, heart_times, heart, beats, skip_s, linear_peak):
-    times, out = waveform(path)
+    times, out = record.read_wrdata(path)
     reference = record.r_amplitudes(heart_times, heart, beats, skip_s)
     return record.figures(times, out, rest, beats, reference, NOMINAL_GAIN, skip_s, linear_peak)
 
@@ -207,7 +141,7 @@ def fit(values, folder, report, command):
     for amplitude in FIT_MVPP + (LIMIT_MVPP,):
         name = f"circuit_sine_{amplitude:g}"
         path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S), f"{name}.txt", command)
-        times, out = waveform(path)
+        times, out = record.read_wrdata(path)
         circuit_thd[amplitude] = thd.distortion(times, out, F0_HZ, PERIODS)[0]
         shifts[amplitude] = mean_shift(times, out, rest)
         report(f"# circuit at {amplitude:g} mVpp: THD {circuit_thd[amplitude]:.4g}%, mean shift {shifts[amplitude] * 1e3:.4g} mV")
@@ -219,7 +153,7 @@ def fit(values, folder, report, command):
     # output limits from a clipped sine
     path = run_ngspice(folder, "circuit_clip", sine_deck(values, CLIP_MVPP, "circuit_clip.txt", CLIP_STOP_S),
                        "circuit_clip.txt", command)
-    times, out = waveform(path)
+    times, out = record.read_wrdata(path)
     times, out = thd.last_periods(times, out, F0_HZ, PERIODS)
     v_high, v_low = float(out.max()) - rest, rest - float(out.min())
     if not (v_high > 0 and v_low > 0):
@@ -233,7 +167,7 @@ def fit(values, folder, report, command):
 
     # rising drift
     path = run_ngspice(folder, "circuit_drift", drift_deck(values, None, "circuit_drift.txt"), "circuit_drift.txt", command)
-    excursion = drift_excursion(*waveform(path), rest)
+    excursion = drift_excursion(*record.read_wrdata(path), rest)
     report(f"# circuit under a {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s rising drift: {excursion * 1e3:.4g} mV "
            f"after {DRIFT_STOP_S:g} s")
     circuit = {"thd": circuit_thd, "shift": shifts, "drift": excursion}
@@ -250,10 +184,10 @@ def mean_shift(times, out, rest):
     return float(np.mean(thd.last_periods(times, out, F0_HZ, PERIODS)[1])) - rest
 
 
-def match(name, measure, target, idle, bracket, report):
+def match(name, measure, target, bracket, report):
     """The value of one parameter at which measure(value) meets target, by
-    bisection over model runs. Where no value in the bracket reaches it, the
-    idle value stays and the printed figures show the difference."""
+    bisection over model runs. A target that no value in the bracket reaches
+    fails the bench, since the model would then miss the transistors."""
     count = 0
 
     def counted(value):
@@ -264,8 +198,7 @@ def match(name, measure, target, idle, bracket, report):
     try:
         crossing = search.bisect_log(counted, target, *bracket, MATCH_TOL, MATCH_RUNS)
     except search.SearchError as error:
-        report(f"# {name} kept at {idle:.6g}: {error}")
-        return idle
+        raise BenchError(f"{name} matches no transistor figure: {error}") from None
     report(f"# {name} = {crossing.amplitude:.6g} meets {target:.6g}")
     return crossing.amplitude
 
@@ -275,9 +208,9 @@ def sine_measure(values, trial, amplitude, figure, folder, command):
     the parameters trial(value) and returns its mean shift (V) or its THD (%)."""
     def measure(value, name):
         parameters = trial(value)
-        path = run_ngspice(folder, name, model_sine_deck(values, parameters, amplitude, f"{name}.txt", SINE_STOP_S),
+        path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S, parameters),
                            f"{name}.txt", command)
-        times, out = waveform(path)
+        times, out = record.read_wrdata(path)
         if figure == "shift":
             return mean_shift(times, out, parameters.v_rest)
         return thd.distortion(times, out, F0_HZ, PERIODS)[0]
@@ -288,7 +221,7 @@ def drift_measure(values, parameters, folder, command):
     def measure(value, name):
         trial = dataclasses.replace(parameters, x_sat=value)
         path = run_ngspice(folder, name, drift_deck(values, trial, f"{name}.txt"), f"{name}.txt", command)
-        return drift_excursion(*waveform(path), parameters.v_rest)
+        return drift_excursion(*record.read_wrdata(path), parameters.v_rest)
     return measure
 
 
@@ -296,23 +229,31 @@ def fit_slow_and_fast(values, parameters, circuit, folder, report, command):
     """x_sat from the rising drift, then the rectified shift from the sines
     and the limits from THD, each matched over model runs."""
     x_sat = match("x_sat", drift_measure(values, parameters, folder, command), circuit["drift"],
-                  NONE_V, SATURATION_BRACKET_V, report)
+                  SATURATION_BRACKET_V, report)
     parameters = dataclasses.replace(parameters, x_sat=x_sat)
     rectify = match("rectify", sine_measure(values, lambda value: dataclasses.replace(parameters, rectify=value), SHIFT_MVPP, "shift",
                                          folder, command),
-                    circuit["shift"][SHIFT_MVPP], 0.0, RECTIFY_BRACKET, report)
+                    circuit["shift"][SHIFT_MVPP], RECTIFY_BRACKET, report)
     parameters = dataclasses.replace(parameters, rectify=rectify)
     shift_max = match("shift_max", sine_measure(values, lambda value: dataclasses.replace(parameters, shift_max=value), LIMIT_MVPP,
                                            "shift", folder, command),
-                      circuit["shift"][LIMIT_MVPP], NONE_V, SHIFT_MAX_BRACKET_V, report)
+                      circuit["shift"][LIMIT_MVPP], SHIFT_MAX_BRACKET_V, report)
     parameters = dataclasses.replace(parameters, shift_max=shift_max)
     def drawn_in(amount):
         return dataclasses.replace(parameters, v_low=parameters.v_low - amount, v_high=parameters.v_high - amount)
 
     draw_in = match("draw_in", sine_measure(values, drawn_in, LIMIT_MVPP, "thd", folder, command),
-                    circuit["thd"][LIMIT_MVPP], 0.0, (LIMIT_LEAST_V, LIMIT_SHARE * min(parameters.v_low, parameters.v_high)),
+                    circuit["thd"][LIMIT_MVPP], (LIMIT_LEAST_V, LIMIT_SHARE * min(parameters.v_low, parameters.v_high)),
                     report)
     return drawn_in(draw_in)
+
+
+def worst_record(results):
+    """The largest excursion and R-wave error of the records, each with its
+    sign, and the smallest headroom."""
+    worst = {key: max((result[key] for result in results), key=abs) for key in ("excursion_mv", "r_error_pct")}
+    worst["headroom_mv"] = min(result["headroom_mv"] for result in results)
+    return worst
 
 
 def run(values, report, command="ngspice"):
@@ -344,13 +285,13 @@ def run(values, report, command="ngspice"):
     # model drift
     path = run_ngspice(folder, "model_drift", drift_deck(values, parameters, "model_drift.txt"), "model_drift.txt", command)
     out["drift_circuit_mv"] = circuit["drift"] * 1e3
-    out["drift_model_mv"] = drift_excursion(*waveform(path), parameters.v_rest) * 1e3
+    out["drift_model_mv"] = drift_excursion(*record.read_wrdata(path), parameters.v_rest) * 1e3
 
     # model distortion at the fit amplitudes
     for amplitude in FIT_MVPP + (LIMIT_MVPP,):
         name = f"model_sine_{amplitude:g}"
-        path = run_ngspice(folder, name, model_sine_deck(values, parameters, amplitude, f"{name}.txt"), f"{name}.txt", command)
-        times, wave = waveform(path)
+        path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", parameters=parameters), f"{name}.txt", command)
+        times, wave = record.read_wrdata(path)
         out[f"thd_circuit_{amplitude:g}mvpp_pct"] = circuit["thd"][amplitude]
         out[f"thd_model_{amplitude:g}mvpp_pct"] = thd.distortion(times, wave, F0_HZ, PERIODS)[0]
         out[f"shift_circuit_{amplitude:g}mvpp_mv"] = circuit["shift"][amplitude] * 1e3
@@ -361,18 +302,15 @@ def run(values, report, command="ngspice"):
     out["linear_high_mv"] = high * 1e3
 
     # ten-second records, model
-    worst = {}
+    results = []
     for name, rate, drift in RECORDS:
         sources, times, heart, beats = record_sources(folder, name, RECORD_S, rate, drift)
         path = run_ngspice(folder, f"model_{name}", record_deck(values, parameters, sources, RECORD_S, f"model_{name}.txt"),
                            f"model_{name}.txt", command)
-        result = record_figures(path, parameters.v_rest, times, heart, beats, LONG_SKIP_S, peak)
+        results.append(record_figures(path, parameters.v_rest, times, heart, beats, LONG_SKIP_S, peak))
         report(f"# model {name}, {rate} beats a minute, offset drift {drift * 1e3:+g} mV: "
-               + ", ".join(f"{key} {value:.4g}" for key, value in result.items()))
-        for key in ("excursion_mv", "r_error_pct"):
-            if key not in worst or abs(result[key]) > abs(worst[key]):
-                worst[key] = result[key]
-        worst["headroom_mv"] = min(worst.get("headroom_mv", math.inf), result["headroom_mv"])
+               + ", ".join(f"{key} {value:.4g}" for key, value in results[-1].items()))
+    worst = worst_record(results)
     out["record_excursion_mv"] = worst["excursion_mv"]
     out["record_r_error_pct"] = worst["r_error_pct"]
     out["record_r_error_abs_pct"] = abs(worst["r_error_pct"])

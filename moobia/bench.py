@@ -2,7 +2,8 @@
 # bench.py: settings, decks and ngspice runs of command benches
 # ------------------------------------------------------------------------------
 """Shared parts of the command benches: the signoff environment, the
-.spiceinit, the deck head and one batch ngspice run."""
+.spiceinit, the decks that more than one bench runs and one batch ngspice
+run."""
 
 import math
 import os
@@ -66,6 +67,10 @@ def write_spiceinit(folder, header, extra_osdi=()):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
 def head_lines(values, title, includes, extra=()):
     """Title, includes, extra lines and the supply and bias of a deck."""
     return "\n".join([
@@ -88,27 +93,80 @@ def deck_head(values, title, pins):
                                       ROOT / "benches" / pins])
 
 
-def sine_deck(values, amplitude_mvpp, output, stop_s=0.55):
-    """The THD bench at another amplitude or length."""
-    side_peak_mv = amplitude_mvpp / 4
-    return deck_head(values, f"dynamic range, THD at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc") + f"""
-* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset
-vsp sp 0 dc 25m  sin(25m {side_peak_mv:.9g}m 40)
-vsn sn 0 dc -25m sin(-25m -{side_peak_mv:.9g}m 40)
-xep sp inp electrode
-xen sn inn electrode
+def model_head(values, parameters, title):
+    """Head of a deck on the compiled model with its fitted card."""
+    return head_lines(values, f"{title}, model fitted", [Path(values["SIGNOFF_HEADER"]).resolve(),
+                                                           ROOT / "benches" / "electrode.inc"], [parameters.card()])
 
-xdut vdd 0 inp inn out ibias moobia
+
+def frame(values, parameters, title, pins):
+    """Head, electrode cell and amplifier line of a deck on the transistors
+    (parameters None) or on the fitted model."""
+    if parameters is None:
+        return deck_head(values, title, pins), "electrode", "xdut vdd 0 inp inn out ibias moobia"
+    return model_head(values, parameters, title), "electrode_quiet", "ndut vdd 0 inp inn out ibias moobia_fit"
+
+
+def noise_deck(values, output, title, parameters=None, analyses=""):
+    """The noise bench's .noise run, after any analyses given as control lines."""
+    head, electrode, amplifier = frame(values, parameters, title, "pins_ac.inc")
+    return head + f"""
+* electrodes, signal on the positive side only
+vsp sp 0 dc 25m ac 1
+vsn sn 0 dc -25m
+xep sp inp {electrode}
+xen sn inn {electrode}
+
+{amplifier}
+xadc out adc_cap
+
+.option reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+{analyses}noise v(out) vsp dec 20 0.5 2e5
+setplot noise1
+wrdata {output} inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def transient_deck(head, electrode, amplifier, sources, stop_s, step, output, saved="out", measures=""):
+    """A transient that writes v(out); step is the deck's text for it."""
+    return head + f"""
+{sources}
+xep sp inp {electrode}
+xen sn inn {electrode}
+
+{amplifier}
 xadc out adc_cap
 
 .option reltol=1e-4 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-save out xdut.xref.vmid
-tran 50u {stop_s:g} 0 50u
+save {saved}
+tran {step} {stop_s:g} 0 {step}
 wrdata {output} v(out)
+{measures}.endc
+.end
+"""
 
+
+def sine_deck(values, amplitude_mvpp, output, stop_s=0.55, parameters=None):
+    """The THD bench at another amplitude or length, on the transistors or,
+    with parameters, on the fitted model."""
+    side_peak_mv = amplitude_mvpp / 4
+    head, electrode, amplifier = frame(values, parameters, f"THD at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc")
+    sources = (f"* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset\n"
+               f"vsp sp 0 dc 25m  sin(25m {side_peak_mv:.9g}m 40)\n"
+               f"vsn sn 0 dc -25m sin(-25m -{side_peak_mv:.9g}m 40)")
+    if parameters is not None:
+        return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output)
+
+    # output mean and peak against vmid, transistors only
+    measures = f"""
 * The stacks rectify the swing, so the output mean settles with the
 * high-pass time constant (0.27 s at the lowest corner).
 meas tran out_mean avg v(out) from={stop_s - 0.05:g} to={stop_s:g}
@@ -118,9 +176,8 @@ let offset_mv = (out_mean - vmid_end) * 1000
 let peak_mv = (out_peak - vmid_end) * 1000
 echo "offset_mv = $&offset_mv"
 echo "peak_mv = $&peak_mv"
-.endc
-.end
 """
+    return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output, "out xdut.xref.vmid", measures)
 
 
 # ------------------------------------------------------------------------------

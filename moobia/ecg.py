@@ -4,9 +4,7 @@
 """Synthetic ECG record with a drifting electrode offset, written as an ngspice
 PWL voltage source."""
 
-import argparse
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -133,8 +131,8 @@ def record(duration_s, rate_bpm, step_s=0.5e-3, drift_volts=50e-3, seed=1,
 # PWL source
 # ------------------------------------------------------------------------------
 
-def write_pwl(path, name, node_p, node_n, times, volts, comments=()):
-    """Write one ngspice PWL voltage source, with comment lines before it."""
+def write_pwl(path, name, node_p, node_n, times, volts):
+    """Write one ngspice PWL voltage source."""
     times = np.asarray(times, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if times.ndim != 1 or times.size == 0:
@@ -154,43 +152,8 @@ def write_pwl(path, name, node_p, node_n, times, volts, comments=()):
         raise ValueError("times too close to stay apart in print")
     pairs = [f"{stamp} {v:.12e}" for stamp, v in zip(stamps, volts)]
 
-    lines = [f"* {comment}" for comment in comments]
-    lines.append(f"{name} {node_p} {node_n} pwl(")
+    lines = [f"{name} {node_p} {node_n} pwl("]
     for first in range(0, len(pairs), PAIRS_PER_LINE):
         lines.append("+ " + "  ".join(pairs[first:first + PAIRS_PER_LINE]))
     lines.append("+ )")
     Path(path).write_text("\n".join(lines) + "\n")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--duration", type=float, required=True, help="record length, s")
-    parser.add_argument("--rate", type=float, required=True, help="heart rate, beats/min")
-    parser.add_argument("--step", type=float, default=0.5e-3, help="time step, s")
-    parser.add_argument("--drift", type=float, default=50e-3, help="offset drift over the record, V")
-    parser.add_argument("--start", type=float, default=50e-3, help="offset at time 0, V")
-    parser.add_argument("--r-volts", type=float, default=1e-3, help="R wave above the baseline, V")
-    parser.add_argument("--jitter", type=float, default=0.0, help="RR jitter, fraction of RR")
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--out", required=True, help="include file to write")
-    parser.add_argument("--name", default="vecg")
-    parser.add_argument("--plus", default="sp")
-    parser.add_argument("--minus", default="sn")
-    args = parser.parse_args(argv)
-    try:
-        times, wave, electrode, beats = record(args.duration, args.rate, args.step, args.drift, args.seed,
-                                               args.jitter, args.start, args.r_volts)
-        comments = [
-            f"ECG of {args.duration:g} s at {args.rate:g} beats/min, R {args.r_volts:g} V,"
-            f" offset {args.start:g} V drifting {args.drift:g} V",
-            "beats: " + " ".join(f"{beat:.12g}" for beat in beats),
-        ]
-        write_pwl(args.out, args.name, args.plus, args.minus, times, wave + electrode, comments)
-    except (ValueError, OSError) as error:
-        print(f"ecg: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,13 +4,9 @@
 """R-wave gain error and output excursion of an amplifier record from an ngspice
 wrdata file, given the beat times of its ECG input."""
 
-import argparse
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from moobia import ecg, thd
+from moobia import thd
 
 PEAK_HALF_WIDTH_S  = 15e-3
 BASELINE_END_S     = 60e-3
@@ -19,53 +15,22 @@ SAMPLES_PER_WINDOW = 3
 
 
 class RecordError(ValueError):
-    """A record or beats file that cannot be measured."""
+    """A record that cannot be measured."""
 
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Time points and the named columns of a wrdata file."""
+def read_wrdata(path, column="v(out)"):
+    """Time points and one column of a wrdata file."""
     header, data = thd.read_wrdata(path)
     if header[0].lower() != "time":
         raise thd.WrdataError(f"{path}: first column is {header[0]!r}, not time")
     times = data[:, 0]
     if np.any(np.diff(times) < 0):
         raise thd.WrdataError(f"{path}: time points do not increase")
-    return times, {name: thd.column(path, header, data, name) for name in names}
-
-
-def read_wrdata(path, column):
-    """Time points and one column of a wrdata file."""
-    times, columns = read_columns(path, [column])
-    return times, columns[column]
-
-
-def read_beats(path):
-    """Beat times from the '* beats:' line of a file written by moobia.ecg, or
-    from a file holding only the times."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    marked = [(number, line.split(":", 1)[1]) for number, line in enumerate(lines, start=1)
-              if line.lower().startswith("* beats:")]
-    listed = marked or [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
-
-    beats = []
-    for number, text in listed:
-        try:
-            beats += [float(word) for word in text.split()]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a beat time in {text.strip()[:80]!r}") from None
-    if not beats:
-        raise RecordError(f"{path}: no beat times")
-    beats = np.array(beats)
-    if not np.all(np.isfinite(beats)) or np.any(np.diff(beats) <= 0):
-        raise RecordError(f"{path}: beat times must be finite and increasing")
-    return beats
+    return times, thd.column(path, header, data, column)
 
 
 # ------------------------------------------------------------------------------
@@ -142,49 +107,3 @@ def figures(times, out, rest, beats, input_r_volts, gain=100.0, skip_s=2.0, line
     if linear_peak_volts is not None:
         result["headroom_mv"] = 1e3 * linear_peak_volts - excursion_mv
     return result
-
-
-def number_or_column(text, columns):
-    try:
-        return float(text)
-    except ValueError:
-        return columns[text]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", help="wrdata file of the record")
-    parser.add_argument("--beats", required=True, help="file of beat times, such as the moobia.ecg include file")
-    parser.add_argument("--out", default="v(out)", help="output column")
-    parser.add_argument("--rest", required=True, help="resting output, V, or its column")
-    parser.add_argument("--input", help="input ECG column, without the electrode offset")
-    parser.add_argument("--r-volts", type=float, default=1e-3,
-                        help="R wave of the synthetic input, used when there is no --input column")
-    parser.add_argument("--gain", type=float, default=100.0)
-    parser.add_argument("--skip", type=float, default=2.0, help="settling time left out, s")
-    parser.add_argument("--linear-peak", type=float, help="largest linear output swing from rest, V")
-    args = parser.parse_args(argv)
-    try:
-        beats = read_beats(args.beats)
-        wanted = [args.out] + [name for name in (args.rest, args.input) if name and not thd.is_number(name)]
-        times, columns = read_columns(args.file, wanted)
-
-        # Input R amplitudes
-        if args.input:
-            source = columns[args.input]
-        else:
-            source = ecg.ecg(times, beats, args.r_volts)
-        input_r = r_amplitudes(times, source, beats, args.skip)
-
-        result = figures(times, columns[args.out], number_or_column(args.rest, columns), beats, input_r,
-                         args.gain, args.skip, args.linear_peak)
-    except (ValueError, OSError) as error:
-        print(f"record: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

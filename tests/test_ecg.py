@@ -30,12 +30,6 @@ def parse_pwl(path):
     return name, node_p, node_n, numbers[0::2], numbers[1::2]
 
 
-def comment_beats(path):
-    lines = [line for line in path.read_text().splitlines() if line.startswith("* beats:")]
-    assert len(lines) == 1
-    return np.array([float(word) for word in lines[0].split(":", 1)[1].split()])
-
-
 # ------------------------------------------------------------------------------
 # Beats
 # ------------------------------------------------------------------------------
@@ -147,27 +141,4 @@ def test_bad_pwl_fails(tmp_path, times, volts):
     path = tmp_path / "bad.inc"
     with pytest.raises(ValueError):
         ecg.write_pwl(path, "vecg", "sp", "sn", times, volts)
-    assert not path.exists()
-
-
-def test_cli_writes_source_and_beats(tmp_path):
-    path = tmp_path / "ecg.inc"
-    status = ecg.main(["--duration", "5", "--rate", "72", "--step", "0.5e-3", "--drift", "50e-3",
-                       "--out", str(path), "--name", "vin", "--plus", "inp", "--minus", "inn"])
-    assert status == 0
-    name, node_p, node_n, times, volts = parse_pwl(path)
-    assert (name, node_p, node_n) == ("vin", "inp", "inn")
-    beats = comment_beats(path)
-    assert beats == pytest.approx(ecg.beat_times(5.0, 72), rel=1e-11)
-    at_beats = np.interp(beats, times, volts)
-    assert at_beats == pytest.approx(1e-3 + ecg.offset(beats, 50e-3, 50e-3, 5.0), rel=1e-6)
-    assert volts[0] == pytest.approx(50e-3, rel=1e-6)
-    assert times[-1] == pytest.approx(5.0)
-
-
-def test_cli_refuses_bad_rate(tmp_path, capsys):
-    path = tmp_path / "ecg.inc"
-    status = ecg.main(["--duration", "5", "--rate", "250", "--out", str(path)])
-    assert status != 0
-    assert "rate" in capsys.readouterr().err
     assert not path.exists()

@@ -1,22 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_model.py: model parameter fits and the model bench
+# test_model.py: model parameter fits
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from moobia import model
-
-ROOT = Path(__file__).resolve().parent.parent
-
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
 
 
 # ------------------------------------------------------------------------------
@@ -38,14 +30,14 @@ def test_midband_gain_refuses_poles_that_miss(f_hp, f_lp):
 def test_noise_fit_known_parts():
     frequency = np.logspace(0, 3.5, 71)
     white, flicker = model.fit_noise(frequency, np.sqrt(2e-15 + 5e-13 / frequency), 1, 2e3)
-    assert white == pytest.approx(2e-15, rel=1e-6)
-    assert flicker == pytest.approx(5e-13, rel=1e-6)
+    assert white == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(5e-13, rel=1e-6, abs=0)
 
 
 def test_noise_fit_flat_spectrum():
     frequency = np.logspace(0, 3, 61)
     white, flicker = model.fit_noise(frequency, np.full_like(frequency, 50e-9), 1, 250)
-    assert white == pytest.approx(2.5e-15, rel=1e-6)
+    assert white == pytest.approx(2.5e-15, rel=1e-6, abs=0)
     assert flicker == pytest.approx(0, abs=1e-25)
 
 
@@ -62,7 +54,7 @@ def test_noise_fit_needs_points_in_band():
 
 def test_scale_to_band_keeps_shape():
     white, flicker = model.scale_to_band(1e-15, 1e-13, 4e-12, 1, 250)
-    assert white * 249 + flicker * math.log(250) == pytest.approx(4e-12, rel=1e-12)
+    assert white * 249 + flicker * math.log(250) == pytest.approx(4e-12, rel=1e-12, abs=0)
     assert flicker / white == pytest.approx(100, rel=1e-12)
 
 
@@ -149,49 +141,3 @@ def test_card_holds_every_parameter():
     assert card.startswith(".model moobia_fit moobia_model ")
     for name in ("gain=101 ", "f_hp=0.7 ", "x_sat=0.1 ", "v_high=0.5 ", "knee=0.04 ", "x_max=1"):
         assert name in card + " "
-
-
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
-
-def bench_environment(folder):
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text("* header\n.temp 27\n.control\npre_osdi /nowhere/psp103.osdi\n.endc\n")
-    netlist.write_text("* cells\n")
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
-
-
-def test_bench_fails_without_compiled_model(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(model_bench, "MODEL_OSDI", tmp_path / "missing.osdi")
-    assert model_bench.main([], bench_environment(tmp_path), "false") == 1
-    captured = capsys.readouterr()
-    assert "no such OSDI library" in captured.err
-    assert "noise_error_pct" not in captured.out
-
-
-def test_bench_fails_on_simulator_error(tmp_path, capsys, monkeypatch):
-    osdi = tmp_path / "moobia.osdi"
-    osdi.write_bytes(b"")
-    monkeypatch.setattr(model_bench, "MODEL_OSDI", osdi)
-    assert model_bench.main([], bench_environment(tmp_path), "false") == 1
-    captured = capsys.readouterr()
-    assert "exited with 1" in captured.err
-    assert "noise_error_pct" not in captured.out
-
-
-def test_bench_needs_its_environment(tmp_path, capsys):
-    environment = bench_environment(tmp_path)
-    del environment["SIGNOFF_HEADER"]
-    assert model_bench.main([], environment, "false") == 1
-    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
-
-
-def test_model_deck_uses_the_fitted_card(tmp_path):
-    parameters = parameters_with(0.0, 0.0)
-    values = model_bench.settings(bench_environment(tmp_path))
-    deck = model_bench.model_sine_deck(values, parameters, 4.0, "out.txt")
-    assert parameters.card() in deck.splitlines()
-    assert "ndut vdd 0 inp inn out ibias moobia_fit" in deck
-    assert "sin(25m 1m 40)" in deck

@@ -31,13 +31,6 @@ def write_wrdata(path, times, columns):
     return path
 
 
-def run(capsys, *arguments):
-    status = record.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
-    return status, {name: float(value) for name, value in figures.items()}, captured.err
-
-
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -64,6 +57,18 @@ def test_rest_column_and_headroom(source):
     result = record.figures(times, rest + GAIN * wave, rest, beats, input_r, GAIN, linear_peak_volts=0.08)
     assert result["excursion_mv"] == pytest.approx(100.0, rel=1e-6)
     assert result["headroom_mv"] == pytest.approx(-20.0, rel=1e-5)
+    assert result["r_error_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_excursion_below_rest(source):
+    # The baseline sits 150 mV below rest, so the R peaks stay below it too.
+    times, wave, beats, input_r = source
+    out = REST - 0.15 + GAIN * wave
+    result = record.figures(times, out, REST, beats, input_r, GAIN, linear_peak_volts=0.2)
+    expected = 1e3 * (0.15 - GAIN * float(np.min(wave)))
+    assert float(np.max(out)) < REST
+    assert result["excursion_mv"] == pytest.approx(expected, rel=1e-9)
+    assert result["headroom_mv"] == pytest.approx(200.0 - expected, rel=1e-9)
     assert result["r_error_pct"] == pytest.approx(0.0, abs=0.05)
 
 
@@ -135,62 +140,44 @@ def test_not_finite_output_fails(source):
 
 
 # ------------------------------------------------------------------------------
-# Command line
+# wrdata files
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def files(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("record")
-    include = folder / "ecg.inc"
-    assert ecg.main(["--duration", "6", "--rate", "72", "--out", str(include)]) == 0
-    times, wave, _, beats = ecg.record(6.0, 72)
-    ramp = 5e-3 * times / 6.0
-    columns = {"v(out)": REST + 2 * GAIN * wave + ramp, "v(ref)": np.full_like(times, REST), "v(ecg)": wave}
-    return folder, include, write_wrdata(folder / "out.txt", times, columns), beats
+def wrdata(tmp_path_factory, source):
+    times, wave, beats, _ = source
+    ramp = 5e-3 * times / 10.0
+    columns = {"v(out)": REST + 2 * GAIN * wave + ramp, "v(ref)": np.full_like(times, REST)}
+    return write_wrdata(tmp_path_factory.mktemp("record") / "out.txt", times, columns)
 
 
-def test_cli_figures(files, capsys):
-    folder, include, wrdata, beats = files
-    status, figures, _ = run(capsys, wrdata, "--beats", include, "--rest", "v(ref)", "--linear-peak", "0.3")
-    assert status == 0
-    assert figures["r_error_pct"] == pytest.approx(100.0, abs=0.2)
-    assert figures["beats_measured"] == np.count_nonzero(beats >= 2.0)
-    assert figures["excursion_mv"] == pytest.approx(200.0 + 5.0 * beats[-1] / 6.0, abs=1e-3)
-    assert figures["headroom_mv"] == pytest.approx(300.0 - figures["excursion_mv"], abs=1e-3)
+def test_figures_from_file(wrdata, source):
+    times, wave, beats, input_r = source
+    read_times, out = record.read_wrdata(wrdata)
+    assert read_times == pytest.approx(times, rel=1e-11)
+    result = record.figures(read_times, out, REST, beats, input_r, GAIN, linear_peak_volts=0.3)
+    assert result["r_error_pct"] == pytest.approx(100.0, abs=0.2)
+    assert result["excursion_mv"] == pytest.approx(200.0 + 5.0 * beats[-1] / 10.0, abs=1e-3)
+    assert result["headroom_mv"] == pytest.approx(300.0 - result["excursion_mv"], abs=1e-6)
+    assert record.read_wrdata(wrdata, "v(ref)")[1] == pytest.approx(np.full(times.size, REST), rel=1e-12)
 
 
-def test_cli_input_column_and_plain_beats(files, capsys):
-    folder, include, wrdata, beats = files
-    plain = folder / "beats.txt"
-    plain.write_text("\n".join(f"{beat:.12g}" for beat in beats) + "\n")
-    status, figures, _ = run(capsys, wrdata, "--beats", plain, "--rest", REST, "--input", "v(ecg)")
-    assert status == 0
-    assert figures["r_error_pct"] == pytest.approx(100.0, abs=0.2)
-    assert "headroom_mv" not in figures
-
-
-@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no column", "garbled beats", "empty beats"])
-def test_cli_bad_files_fail(files, capsys, tmp_path, case):
-    folder, include, wrdata, _ = files
-    beats = include
-    if case == "missing":
-        wrdata = tmp_path / "none.txt"
-    elif case == "empty":
-        wrdata = tmp_path / "empty.txt"
-        wrdata.write_text("")
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no column", "time not first", "time falls"])
+def test_bad_files_fail(wrdata, tmp_path, case):
+    lines = wrdata.read_text().splitlines()
+    path = tmp_path / "bad.txt"
+    column = "v(out)"
+    if case == "empty":
+        path.write_text("")
     elif case == "garbled":
-        lines = wrdata.read_text().splitlines()
-        lines[len(lines) // 2] = " 3.1e+00  oops  0.6  0.0"
-        wrdata = tmp_path / "garbled.txt"
-        wrdata.write_text("\n".join(lines) + "\n")
-    elif case == "garbled beats":
-        beats = tmp_path / "beats.txt"
-        beats.write_text("* beats: 0.3 1.13 two\n")
-    elif case == "empty beats":
-        beats = tmp_path / "beats.txt"
-        beats.write_text("\n")
-    column = "v(gone)" if case == "no column" else "v(out)"
-    status, figures, error = run(capsys, wrdata, "--beats", beats, "--out", column, "--rest", "v(ref)")
-    assert status != 0
-    assert figures == {}
-    assert error.startswith("record: ")
+        lines[len(lines) // 2] = " 3.1e+00  oops  0.6"
+    elif case == "no column":
+        column = "v(gone)"
+    elif case == "time not first":
+        lines[0] = lines[0].replace("time", "freq")
+    elif case == "time falls":
+        lines[5], lines[6] = lines[6], lines[5]
+    if case not in ("missing", "empty"):
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        record.read_wrdata(path, column)

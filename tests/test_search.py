@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from moobia import search
+from moobia import bench, search
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -111,8 +111,8 @@ def values_for(folder):
 
 
 def test_deck_head(tmp_path):
-    values = dr.settings(values_for(tmp_path))
-    lines = dr.thd_deck(values, 4.0, "out.txt").splitlines()
+    values = bench.settings(values_for(tmp_path))
+    lines = bench.sine_deck(values, 4.0, "out.txt").splitlines()
     assert lines[0].startswith("* ")
     assert lines[1:6] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}",
                           f".include {ROOT / 'ip' / 'moobia.spice'}", f".include {ROOT / 'benches' / 'electrode.inc'}",
@@ -121,17 +121,17 @@ def test_deck_head(tmp_path):
 
 
 def test_thd_deck_is_the_thd_bench(tmp_path):
-    values = dr.settings(values_for(tmp_path))
-    bench = circuit_lines((ROOT / "benches" / "thd.sp").read_text())
-    assert circuit_lines(dr.thd_deck(values, 4.0, "out.txt")) == bench
-    assert "sin(25m 2.5m 40)" in dr.thd_deck(values, 10.0, "out.txt")
+    values = bench.settings(values_for(tmp_path))
+    thd_bench = circuit_lines((ROOT / "benches" / "thd.sp").read_text())
+    assert circuit_lines(bench.sine_deck(values, 4.0, "out.txt")) == thd_bench
+    assert "sin(25m 2.5m 40)" in bench.sine_deck(values, 10.0, "out.txt")
 
 
 def test_noise_deck_is_the_noise_bench(tmp_path):
-    values = dr.settings(values_for(tmp_path))
-    bench = circuit_lines((ROOT / "benches" / "noise.sp").read_text())
-    deck = circuit_lines(dr.noise_deck(values, "out.txt"))
-    elements = [line for line in bench if re.match(r"[a-z]", line) and not line.startswith(("set", "let", "meas", "echo", "op", "ac "))]
+    values = bench.settings(values_for(tmp_path))
+    noise_bench = circuit_lines((ROOT / "benches" / "noise.sp").read_text())
+    deck = circuit_lines(bench.noise_deck(values, "out.txt", "dynamic range, input-referred noise"))
+    elements = [line for line in noise_bench if re.match(r"[a-z]", line) and not line.startswith(("set", "let", "meas", "echo", "op", "ac "))]
     assert [line for line in deck if line in elements] == [line for line in elements if not line.startswith("noise")]
     assert "noise v(out) vsp dec 20 0.5 2e5" in deck
 
@@ -215,9 +215,16 @@ def test_missing_environment(tmp_path, capsys):
 def test_osdi_lines_written_without_header_osdi(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n.temp 27\n")
-    if not any(dr.OSDI_FOLDER.glob("*.osdi")):
-        pytest.skip("no OSDI libraries in the PDK")
-    dr.write_spiceinit(tmp_path, header)
+    assert any(bench.OSDI_FOLDER.glob("*.osdi")), f"{bench.OSDI_FOLDER}: no OSDI libraries in the PDK"
+    bench.write_spiceinit(tmp_path, header)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines[0] == "set num_threads=1"
     assert any(line.startswith("osdi '") and "psp103.osdi" in line for line in lines)
+
+
+def test_missing_osdi_libraries_fail(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.temp 27\n")
+    monkeypatch.setattr(bench, "OSDI_FOLDER", tmp_path / "osdi")
+    with pytest.raises(bench.BenchError, match="no OSDI libraries"):
+        bench.write_spiceinit(tmp_path, header)
