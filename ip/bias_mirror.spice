@@ -62,10 +62,25 @@ xsinkp  vbpc  vbn   vss   vss sg13_lv_nmos w=3u   l=30u ng=1   $ gm/ID 18, 0.1 u
 * ------------------------------------------------------------------------------
 
 * The current is divided by unit ratios alone, so it follows the 1 uA bench
-* current at every corner. Four vbn units in series sink 40 nA, and a series
-* stack of eight diode units sources 1/464 of it into the replica.
-xiprn iprd vbn  vss  vss sg13_lv_nmos w=1u  l=40u ng=1    $ 4 vbn units in series, 40 nA
-xiprd iprd iprd vdd  vdd sg13_lv_pmos w=116u l=10u ng=58  $ 58 units, 0.7 nA each
-xipro ipr  iprd vdd  vdd sg13_lv_pmos w=2u  l=80u ng=1    $ 8 units in series, 87 pA
+* current at every corner. Two columns of two vbn units in series sink
+* 100 nA, and a series stack of eight diode units sources 1/464 of it into
+* the replica. A single long device does not equal a series stack of units,
+* because the threshold depends on length. The sink is cascoded, because
+* without it ipr rose with vdd by 6% at ff, 1.32 V. The PMOS units are thick
+* oxide, because a thin-oxide gate leaks tens of pA at ff, 70 C.
+xiprc  iprd  vbnc iprk  vss sg13_lv_nmos w=1u   l=5u  ng=1   $ gm/ID 22, 100 nA, cascode
+xiprn1 iprk  vbn  iprn1 vss sg13_lv_nmos w=1u   l=10u ng=1   $ vbn unit, 50 nA a column
+xiprn2 iprn1 vbn  vss   vss sg13_lv_nmos w=1u   l=10u ng=1   $ vbn unit
+xiprn3 iprk  vbn  iprn3 vss sg13_lv_nmos w=1u   l=10u ng=1   $ vbn unit
+xiprn4 iprn3 vbn  vss   vss sg13_lv_nmos w=1u   l=10u ng=1   $ vbn unit
+xiprd  iprd  iprd vdd   vdd sg13_hv_pmos w=232u l=20u ng=58  $ 58 units, 1.7 nA each
+xipro1 ipro1 iprd vdd   vdd sg13_hv_pmos w=4u   l=20u ng=1   $ 8 units in series, 215 pA
+xipro2 ipro2 iprd ipro1 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro3 ipro3 iprd ipro2 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro4 ipro4 iprd ipro3 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro5 ipro5 iprd ipro4 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro6 ipro6 iprd ipro5 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro7 ipro7 iprd ipro6 vdd sg13_hv_pmos w=4u   l=20u ng=1
+xipro8 ipr   iprd ipro7 vdd sg13_hv_pmos w=4u   l=20u ng=1
 
 .ends bias_mirror

@@ -2,7 +2,7 @@
 * reference.spice: mid-rail divider and level shifter
 * ------------------------------------------------------------------------------
 
-.subckt reference vdd vss vbn vref
+.subckt reference vdd vss vbn vref vrefc
 
 * ------------------------------------------------------------------------------
 * Divider
@@ -29,10 +29,16 @@ xcmid vmid vss cap_cmim w=44.7u l=44.7u
 xmfollow vdd  vmid vref vss sg13_lv_nmos w=0.5u l=20u ng=1  $ gm/ID 11, 0.1 uA, follower
 xmsink   vref vbn  vss  vss sg13_lv_nmos w=1u   l=10u ng=1  $ gm/ID 18, 0.1 uA, vbn unit
 
+* Third copy for the low end of the pseudo-resistor tap. vref is the replica's
+* source, so the tap's 40 Hz current must not flow into it.
+xcfollow vdd   vmid vrefc vss sg13_lv_nmos w=0.5u l=20u ng=1  $ gm/ID 11, 0.1 uA, follower
+xcsink   vrefc vbn  vss   vss sg13_lv_nmos w=1u   l=10u ng=1  $ gm/ID 18, 0.1 uA, vbn unit
+
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 
-xcpref vref vss cparasitic c=10f
+xcpref  vref  vss cparasitic c=10f
+xcprefc vrefc vss cparasitic c=10f
 
 .ends reference
