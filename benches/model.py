@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # model.py: behavioural model fitted and checked against transistors
 # ------------------------------------------------------------------------------
-"""Fits model/moobia.va to the transistors at one corner, compares the two
-on integrated output noise and on two-second ECG records, and runs the
-ten-second ECG records through the model alone. Works in $SIGNOFF_DIR."""
+"""Fits model/moobia.va to the transistors at one corner, and compares the two
+on integrated output noise and on the ten-second ECG records, which both
+run. Works in $SIGNOFF_DIR."""
 
 import argparse
 import dataclasses
@@ -48,16 +48,13 @@ BAND_LOW_HZ          = 1.0
 BAND_HIGH_HZ         = 250.0
 SHAPE_HIGH_HZ        = 2e3
 NOMINAL_GAIN         = 100.0
-RECORD_STEP_S        = 0.25e-3
-SHORT_SKIP_S         = 0.5
+RECORD_STEP_S        = 1e-3
 LONG_SKIP_S          = 2.0
 LINEAR_WINDOW_DB     = 1.0
 
 # records: name, beats a minute, offset drift over ten seconds (V)
 RECORDS              = (("slow_rising", 60, 50e-3), ("fast_falling", 120, -50e-3))
-SHORTS               = (("fast_rising", 120, 50e-3), ("fast_falling", 120, -50e-3))
 RECORD_S             = 10.0
-SHORT_S              = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -301,42 +298,31 @@ def run(values, report, command="ngspice"):
     out["linear_low_mv"] = low * 1e3
     out["linear_high_mv"] = high * 1e3
 
-    # ten-second records, model
-    results = []
+    # ten-second records, transistors and model
+    results = {"circuit": [], "model": []}
     for name, rate, drift in RECORDS:
         sources, times, heart, beats = record_sources(folder, name, RECORD_S, rate, drift)
-        path = run_ngspice(folder, f"model_{name}", record_deck(values, parameters, sources, RECORD_S, f"model_{name}.txt"),
-                           f"model_{name}.txt", command)
-        results.append(record_figures(path, parameters.v_rest, times, heart, beats, LONG_SKIP_S, peak))
-        report(f"# model {name}, {rate} beats a minute, offset drift {drift * 1e3:+g} mV: "
-               + ", ".join(f"{key} {value:.4g}" for key, value in results[-1].items()))
-    worst = worst_record(results)
-    out["record_excursion_mv"] = worst["excursion_mv"]
-    out["record_r_error_pct"] = worst["r_error_pct"]
-    out["record_r_error_abs_pct"] = abs(worst["r_error_pct"])
-    out["record_headroom_mv"] = worst["headroom_mv"]
-
-    # two-second records, transistors against model
-    for name, rate, drift in SHORTS:
-        stop = SHORT_S
-        sources, times, heart, beats = record_sources(folder, f"short_{name}", stop, rate, drift * stop / RECORD_S)
         both = {}
         for source in ("circuit", "model"):
-            output = f"{source}_short_{name}.txt"
+            output = f"{source}_{name}.txt"
             dut = None if source == "circuit" else parameters
-            deck = record_deck(values, dut, sources, stop, output)
             rest = small["circuit_rest_v"] if source == "circuit" else parameters.v_rest
-            path = run_ngspice(folder, f"{source}_short_{name}", deck, output, command)
-            both[source] = record_figures(path, rest, times, heart, beats, SHORT_SKIP_S, peak)
-            report(f"# {source} two-second record {name}: "
+            path = run_ngspice(folder, f"{source}_{name}", record_deck(values, dut, sources, RECORD_S, output),
+                               output, command)
+            both[source] = record_figures(path, rest, times, heart, beats, LONG_SKIP_S, peak)
+            results[source].append(both[source])
+            report(f"# {source} {name}, {rate} beats a minute, offset drift {drift * 1e3:+g} mV: "
                    + ", ".join(f"{key} {value:.4g}" for key, value in both[source].items()))
-        for source in ("circuit", "model"):
-            out[f"short_{name}_excursion_{source}_mv"] = both[source]["excursion_mv"]
-            out[f"short_{name}_r_error_{source}_pct"] = both[source]["r_error_pct"]
         excursion = abs(model.error_pct(both["model"]["excursion_mv"], both["circuit"]["excursion_mv"]))
         r_error = abs(both["model"]["r_error_pct"] - both["circuit"]["r_error_pct"])
-        out["short_excursion_diff_pct"] = max(out.get("short_excursion_diff_pct", 0.0), excursion)
-        out["short_r_error_diff_pct"] = max(out.get("short_r_error_diff_pct", 0.0), r_error)
+        out["record_excursion_diff_pct"] = max(out.get("record_excursion_diff_pct", 0.0), excursion)
+        out["record_r_error_diff_pct"] = max(out.get("record_r_error_diff_pct", 0.0), r_error)
+    for source, prefix in (("circuit", "record"), ("model", "model_record")):
+        worst = worst_record(results[source])
+        out[f"{prefix}_excursion_mv"] = worst["excursion_mv"]
+        out[f"{prefix}_r_error_pct"] = worst["r_error_pct"]
+        out[f"{prefix}_r_error_abs_pct"] = abs(worst["r_error_pct"])
+        out[f"{prefix}_headroom_mv"] = worst["headroom_mv"]
 
     # fitted parameters
     out.update({

@@ -14,22 +14,15 @@ vsp sp 0 dc 25m
 vsn sn 0 dc -25m
 xep sp inp electrode
 xen sn inn electrode
-xnet  vdd 0 inp inn sum_p sum_n out shifted vref ipr ipr input_network
+xnet  vdd 0 inp inn sum_p sum_n out shifted vref vrefc ipr ipr input_network
 vgp   sum_p gate_p 0
 vgn   sum_n gate_n 0
 xota  vdd 0 gate_p gate_n ota_out shifted vbp vbpc vbn vbnc ota
 vload ota_out out 0
 xbias vdd 0 ibias vbp vbpc vbn vbnc ipr_feed     bias_mirror
 vipr  ipr_feed ipr 0
-xref  vdd 0 vbn vref                             reference
+xref  vdd 0 vbn vref vrefc                             reference
 xadc  out adc_cap
-
-* thermal voltage
-bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
-
-* The replica drain is a node of a few fS, and Newton can miss it from zero.
-* These guesses only seed the first iteration.
-.nodeset v(ipr)=0.7 v(xnet.vpr)={vdd-0.35}
 
 .option reltol=1e-4
 .control
@@ -44,7 +37,7 @@ let tail_vsd_v  = v(vdd) - v(xota.tail)
 let gate_p_pa   = i(vgp) * 1e12
 let gate_n_pa   = i(vgn) * 1e12
 let out_load_pa = i(vload) * 1e12
-let pr_device_ps = i(vipr) / 200 / v(thermal) * 1e12
+let ipr_pa = i(vipr) * 1e12
 echo "sum_p_fa = $&sum_p_fa"
 echo "sum_n_fa = $&sum_n_fa"
 echo "offset_mv = $&offset_mv"
@@ -55,7 +48,9 @@ echo "tail_vsd_v = $&tail_vsd_v"
 echo "gate_p_pa = $&gate_p_pa"
 echo "gate_n_pa = $&gate_n_pa"
 echo "out_load_pa = $&out_load_pa"
-echo "pr_device_ps = $&pr_device_ps"
+echo "ipr_pa = $&ipr_pa"
 
 .endc
+
+.include benches/leakage_op.inc
 .end

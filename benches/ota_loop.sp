@@ -10,7 +10,7 @@
 vdd   vdd   0 {vdd}
 ibias ibias 0 1u
 xbias vdd 0 ibias vbp vbpc vbn vbnc ipr bias_mirror
-xref  vdd 0 vbn vref                    reference
+xref  vdd 0 vbn vref vrefc                    reference
 
 * The pseudo-resistor current is not used here and is sunk by a source.
 vipr ipr 0 dc 0.6

@@ -24,17 +24,21 @@ xadc out adc_cap
 set wr_singlescale
 set wr_vecnames
 save out xdut.xref.vmid
-tran 50u 0.55 0 50u
+tran 50u 2 0 50u
 wrdata waveform.txt v(out)
 
 * The stacks rectify the swing, so the output mean settles with the
-* high-pass time constant (0.27 s at the lowest corner).
-meas tran out_mean avg v(out) from=0.5 to=0.55
-meas tran out_peak max v(out) from=0.5 to=0.55
-meas tran vmid_end find v(xdut.xref.vmid) at=0.55
+* high-pass time constant (0.25 s at the lowest corner). The mean shift is
+* taken against the rest level after six of those.
+meas tran out_rest find v(out) at=0
+meas tran out_mean avg v(out) from=1.5 to=2
+meas tran out_peak max v(out) from=1.95 to=2
+meas tran vmid_end find v(xdut.xref.vmid) at=2
 let offset_mv = (out_mean - vmid_end) * 1000
 let peak_mv = (out_peak - vmid_end) * 1000
+let mean_shift_mv = (out_mean - out_rest) * 1000
 echo "offset_mv = $&offset_mv"
 echo "peak_mv = $&peak_mv"
+echo "mean_shift_mv = $&mean_shift_mv"
 .endc
 .end

@@ -165,17 +165,20 @@ def sine_deck(values, amplitude_mvpp, output, stop_s=0.55, parameters=None):
     if parameters is not None:
         return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output)
 
-    # output mean and peak against vmid, transistors only
+    # output mean and peak against vmid and rest, transistors only
     measures = f"""
 * The stacks rectify the swing, so the output mean settles with the
-* high-pass time constant (0.27 s at the lowest corner).
-meas tran out_mean avg v(out) from={stop_s - 0.05:g} to={stop_s:g}
+* high-pass time constant (0.25 s at the lowest corner).
+meas tran out_rest find v(out) at=0
+meas tran out_mean avg v(out) from={0.75 * stop_s:g} to={stop_s:g}
 meas tran out_peak max v(out) from={stop_s - 0.05:g} to={stop_s:g}
 meas tran vmid_end find v(xdut.xref.vmid) at={stop_s:g}
 let offset_mv = (out_mean - vmid_end) * 1000
 let peak_mv = (out_peak - vmid_end) * 1000
+let mean_shift_mv = (out_mean - out_rest) * 1000
 echo "offset_mv = $&offset_mv"
 echo "peak_mv = $&peak_mv"
+echo "mean_shift_mv = $&mean_shift_mv"
 """
     return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output, "out xdut.xref.vmid", measures)
 

@@ -32,19 +32,15 @@ CIRCUIT = {
     "drift_v": 0.12, "model_drift_v": 0.3, "drift_knee_v": 0.05,
 }
 
-# Long records: output baseline (V), factor on the first beat after the
-# first 2 s, factor on the later beats. Beats before 2 s are 1.5 times too
-# large and must not count.
+# Records: output baseline (V), factor on the first beat after the first
+# 2 s and factor on the later beats, of the transistors and of the model.
+# Beats before 2 s are 1.5 times too large and must not count.
 LONG_SKIP_S = 2.0
 LONG = {
-    "larger first":  {"slow_rising": (0.12, 1.09, 1.01), "fast_falling": (0.05, 0.96, 0.99)},
-    "larger second": {"slow_rising": (0.05, 1.04, 1.01), "fast_falling": (0.12, 0.91, 0.99)},
-}
-
-# Short records: (baseline, factor) of the transistors and of the model.
-SHORT = {
-    "larger first":  {"fast_rising": ((0.10, 1.0), (0.13, 1.05)), "fast_falling": ((0.10, 1.0), (0.11, 1.02))},
-    "larger second": {"fast_rising": ((0.10, 1.0), (0.11, 1.02)), "fast_falling": ((0.10, 1.0), (0.13, 1.05))},
+    "larger first":  {"slow_rising":  ((0.12, 1.09, 1.01), (0.14, 1.03, 1.0)),
+                      "fast_falling": ((0.05, 0.96, 0.99), (0.055, 0.98, 1.0))},
+    "larger second": {"slow_rising":  ((0.05, 1.04, 1.01), (0.055, 1.02, 1.0)),
+                      "fast_falling": ((0.12, 0.91, 0.99), (0.14, 0.97, 1.0))},
 }
 
 FIGURES = {
@@ -53,10 +49,9 @@ FIGURES = {
     *(f"{kind}_{source}_{amplitude}mvpp_{unit}" for kind, unit in (("thd", "pct"), ("shift", "mv"))
       for source in ("circuit", "model") for amplitude in (2, 4, 6)),
     "linear_low_mv", "linear_high_mv",
-    "record_excursion_mv", "record_r_error_pct", "record_r_error_abs_pct", "record_headroom_mv",
-    *(f"short_{name}_{kind}_{source}_{unit}" for name in ("fast_rising", "fast_falling")
-      for kind, unit in (("excursion", "mv"), ("r_error", "pct")) for source in ("circuit", "model")),
-    "short_excursion_diff_pct", "short_r_error_diff_pct",
+    *(f"{prefix}_{name}" for prefix in ("record", "model_record")
+      for name in ("excursion_mv", "r_error_pct", "r_error_abs_pct", "headroom_mv")),
+    "record_excursion_diff_pct", "record_r_error_diff_pct",
     "gain", "f_hp_hz", "f_lp_hz", "white_nv", "flicker_nv_1hz", "a2_per_v", "a3_per_v2", "x_sat_mv",
     "rectify_per_v", "shift_max_mv", "v_rest_v", "v_low_mv", "v_high_mv", "v_clip_low_mv", "v_clip_high_mv",
     "i_supply_ua",
@@ -75,15 +70,10 @@ def segments(duration, rate, skip, first, later):
 def setup(order, circuit=CIRCUIT):
     records = {}
     for name, rate, drift in model_bench.RECORDS:
-        baseline, first, later = LONG[order][name]
-        records[f"model_{name}.txt"] = {
-            "start": 50e-3, "drift": drift, "duration": model_bench.RECORD_S, "baseline": baseline,
-            "segments": segments(model_bench.RECORD_S, rate, LONG_SKIP_S, first, later)}
-    for name, rate, drift in model_bench.SHORTS:
-        for source, (baseline, factor) in zip(("circuit", "model"), SHORT[order][name]):
-            records[f"{source}_short_{name}.txt"] = {
-                "start": 50e-3, "drift": drift * model_bench.SHORT_S / model_bench.RECORD_S,
-                "duration": model_bench.SHORT_S, "baseline": baseline, "segments": [(0.0, factor)]}
+        for source, (baseline, first, later) in zip(("circuit", "model"), LONG[order][name]):
+            records[f"{source}_{name}.txt"] = {
+                "start": 50e-3, "drift": drift, "duration": model_bench.RECORD_S, "baseline": baseline,
+                "segments": segments(model_bench.RECORD_S, rate, LONG_SKIP_S, first, later)}
     return {"circuit": circuit, "records": records}
 
 
@@ -199,43 +189,52 @@ def test_fitted_polynomial_limits_and_matches(bench):
     assert figures["rectify_per_v"] == pytest.approx(2 * CIRCUIT["shift"]["4"] / 0.2 ** 2, rel=0.03)
 
 
-def test_worst_long_record(bench):
+def record_errors(order, gain):
+    """Expected R-wave error of each record, transistors and model: the first
+    beat after the skip time has the larger factor."""
+    errors = {"circuit": [], "model": []}
+    for name, _, _ in model_bench.RECORDS:
+        for source, (_, first, _) in zip(("circuit", "model"), LONG[order][name]):
+            scale = 1 if source == "circuit" else gain / 100
+            errors[source].append(100 * (first * scale - 1))
+    return errors
+
+
+@pytest.mark.parametrize("source, prefix, rest", [("circuit", "record", "circuit"), ("model", "model_record", "model")])
+def test_worst_record(bench, source, prefix, rest):
     order, folder, status, figures, text = bench
-    rest = figures["v_rest_v"]
-    excursions = [excursion_mv(folder, f"model_{name}.txt", rest) for name, _, _ in model_bench.RECORDS]
+    rest_v = CIRCUIT["rest_v"] if rest == "circuit" else figures["v_rest_v"]
+    excursions = [excursion_mv(folder, f"{source}_{name}.txt", rest_v) for name, _, _ in model_bench.RECORDS]
     assert abs(excursions[0] - excursions[1]) > 10
-    assert figures["record_excursion_mv"] == pytest.approx(max(excursions), rel=1e-6)
+    assert figures[f"{prefix}_excursion_mv"] == pytest.approx(max(excursions), rel=1e-6)
 
     # the largest error after the skip time, with its sign
-    errors = [100 * (LONG[order][name][1] * figures["gain"] / 100 - 1) for name, _, _ in model_bench.RECORDS]
-    worst = max(errors, key=abs)
-    assert figures["record_r_error_pct"] == pytest.approx(worst, abs=0.05)
-    assert figures["record_r_error_abs_pct"] == pytest.approx(abs(worst), abs=0.05)
+    worst = max(record_errors(order, figures["gain"])[source], key=abs)
+    assert figures[f"{prefix}_r_error_pct"] == pytest.approx(worst, abs=0.05)
+    assert figures[f"{prefix}_r_error_abs_pct"] == pytest.approx(abs(worst), abs=0.05)
 
 
-def test_headroom_takes_the_smaller_side(bench):
+@pytest.mark.parametrize("prefix", ["record", "model_record"])
+def test_headroom_takes_the_smaller_side(bench, prefix):
     order, folder, status, figures, text = bench
     low, high = figures["linear_low_mv"], figures["linear_high_mv"]
     assert abs(low - high) > 10
-    assert figures["record_headroom_mv"] == pytest.approx(min(low, high) - figures["record_excursion_mv"], abs=1e-3)
+    assert figures[f"{prefix}_headroom_mv"] == pytest.approx(min(low, high) - figures[f"{prefix}_excursion_mv"],
+                                                            abs=1e-3)
 
 
-def test_short_records_largest_difference(bench):
+def test_records_largest_difference(bench):
     order, folder, status, figures, text = bench
-    r_differences, excursion_differences = [], []
-    for name, _, _ in model_bench.SHORTS:
-        (_, circuit_factor), (_, model_factor) = SHORT[order][name]
-        circuit_error = 100 * (circuit_factor - 1)
-        model_error = 100 * (model_factor * figures["gain"] / 100 - 1)
-        assert figures[f"short_{name}_r_error_circuit_pct"] == pytest.approx(circuit_error, abs=0.05)
-        assert figures[f"short_{name}_r_error_model_pct"] == pytest.approx(model_error, abs=0.05)
-        r_differences.append(abs(model_error - circuit_error))
-        circuit = excursion_mv(folder, f"circuit_short_{name}.txt", CIRCUIT["rest_v"])
-        model = excursion_mv(folder, f"model_short_{name}.txt", figures["v_rest_v"])
+    errors = record_errors(order, figures["gain"])
+    r_differences = [abs(model - circuit) for circuit, model in zip(errors["circuit"], errors["model"])]
+    excursion_differences = []
+    for name, _, _ in model_bench.RECORDS:
+        circuit = excursion_mv(folder, f"circuit_{name}.txt", CIRCUIT["rest_v"])
+        model = excursion_mv(folder, f"model_{name}.txt", figures["v_rest_v"])
         excursion_differences.append(100 * abs(model - circuit) / circuit)
     assert abs(r_differences[0] - r_differences[1]) > 1
-    assert figures["short_r_error_diff_pct"] == pytest.approx(max(r_differences), abs=0.05)
-    assert figures["short_excursion_diff_pct"] == pytest.approx(max(excursion_differences), rel=1e-4)
+    assert figures["record_r_error_diff_pct"] == pytest.approx(max(r_differences), abs=0.05)
+    assert figures["record_excursion_diff_pct"] == pytest.approx(max(excursion_differences), rel=1e-4)
 
 
 # ------------------------------------------------------------------------------

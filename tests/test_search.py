@@ -123,7 +123,7 @@ def test_deck_head(tmp_path):
 def test_thd_deck_is_the_thd_bench(tmp_path):
     values = bench.settings(values_for(tmp_path))
     thd_bench = circuit_lines((ROOT / "benches" / "thd.sp").read_text())
-    assert circuit_lines(bench.sine_deck(values, 4.0, "out.txt")) == thd_bench
+    assert circuit_lines(bench.sine_deck(values, 4.0, "out.txt", stop_s=2)) == thd_bench
     assert "sin(25m 2.5m 40)" in bench.sine_deck(values, 10.0, "out.txt")
 
 
