@@ -214,7 +214,9 @@ The first cut's stacks conducted by leakage, so the high-pass corner ran from
 0.44 Hz at ff_hot to about 0.1 uHz at ss_cold. Each stack is now a series of
 eight pairs of sg13_hv_nmos devices whose gates are driven, and a replica
 loop sets the forward current of every stack device to a fixed fraction of a
-reference current derived from the 1 uA bench current.
+reference current derived from the 1 uA bench current. This section keeps the
+stacks as they were first built, with their sizes and figures of that time.
+Section 6 gives the tapped stacks that replaced them.
 
 3.1 Structure
 ^^^^^^^^^^^^^
@@ -587,3 +589,164 @@ bench and of the dynamic-range search run with a 50 us step in place of
 20 us. At tt and 4.23 mVpp the THD is 0.2626% against 0.2617% and the output
 mean shift 72.2 mV against 72.7 mV, while the run takes 53 s in place of
 128 s (own copies of one search transient, ngspice alone on one core).
+
+6. Tapped pseudo-resistors
+--------------------------
+
+The controlled stacks of section 3 met every locked row but carried too
+little current in their weak direction. All stack devices share the
+substrate, so a device's current at a fixed gate-source voltage falls as
+exp(-k dV / UT) when its level rises by dV, with k = 1 - 1/n, about 0.22.
+The weak-direction current therefore saturates near G UT / k whatever the
+number of pairs, and the same asymmetry rectifies the signal. A rising drift
+outran the stacks (283 mV at ss_hot against the 200 mV row) and a 4 mVpp,
+40 Hz input lifted the output mean by 45 mV to 69 mV.
+
+6.1 Structure
+^^^^^^^^^^^^^
+
+PR_n now returns to a tap halfway between shifted and vrefc, so its stack
+sees half the output swing (a = 0.5). The tap is a divider of eight rhigh
+segments (2.5 MOhm each, 10 MOhm a side), whose ratio holds at every corner
+because the segments match. Its low end is vrefc, a third follower in the
+reference block that copies the vref follower from vmid. vref itself is the
+replica's source, and a divider returned into it would move vref by the
+tap's 40 Hz current and modulate every stack through the replica loop.
+
+With a = 0.5 the stack needs twice the conductance for the same corner, so
+the reference current is 215 pA in place of 87 pA. PR_p stays a copy of the
+PR_n stack on the same vpr line, so its conductance doubled as well. A
+non-inverting drift then moves sum_p as little as an inverting drift moves
+the tap, and a common-mode step still leaves the output where it was.
+
+The corner window also had to close. The plan's floor for the drift is
+0.65 Hz at ss_hot, while the corner spanned 0.52 Hz to 0.92 Hz over the
+corners and samples. Three changes narrowed it.
+
+* The stack devices are 0.3 um / 40 um, the followers 20 um / 2 um, and the
+  vpr units 2 um / 20 um. The replica's gate is driven by eight follower
+  copies on eight vpr units, so its offset averages. The mismatch sigma of
+  the corner fell from about 6% to 2.3% (ac bench, 20 samples at tt).
+* The ipr ratios are series stacks of the unit device, the sink is
+  cascoded from vbnc, and the PMOS units are sg13_hv_pmos. The span of ipr
+  over the corners fell from 85 pA to 98 pA (about 1.15 to 1) to 182 pA to
+  196 pA before the last ratio trim (op bench).
+* The ratio was trimmed (58 diode units) to centre the 80 samples in the
+  window.
+
+The conductance still follows ipr / UT. Section 6.3 gives the reasons.
+
+6.2 First sizing against the budgets
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The table below compares the tapped stacks with every budget of the plan.
+The drift current follows I = (G UT / (a k)) (1 - exp(-a k V / UT)) at V of
+output swing, with G = 2 pi Cf f_c. At ss_hot (UT = 29.6 mV, Cf at wcs)
+110 fA at 0.16 V needs f_c of at least 0.65 Hz. The figures are from
+``signoff sim signoff/moobia.toml`` on the bench named, with the OTA drawn
+and extracted and the other blocks schematic.
+
+==============================================  ====================  ================================
+Budget                                          Limit                 Figure
+==============================================  ====================  ================================
+Tap fraction a                                  at least 0.5          0.5, matched rhigh segments
+High-pass corner, 4 corners, 20 samples         0.65 Hz to 1.0 Hz     0.673 Hz (ss_hot) to 0.962 Hz
+(ac)                                                                  (ff_hot)
+Swing at which PR_n carries 110 fA, lowest      at most 0.16 V        0.156 V (from the formula
+sample                                                                above, 0.673 Hz at ss_hot)
+Drift on either electrode, both ways (drift)    at most 200 mV        99.5 mV (ff_hot) to 142.7 mV
+                                                                      (ss_hot)
+sum_p against vref in the same runs             within 60 mV          27.6 mV (tt) to 31.3 mV (ss_hot)
+Tail source-drain voltage in the same runs      at least 0.19 V       0.247 V (ss_cold)
+Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         19.0 mV (ss_hot) to 33.1 mV (tt)
+PR_p against PR_n                               ratio 0.9 to 1.1      copies on one vpr line, 1.00
+                                                                      nominal; mismatch sigma about
+                                                                      2.4% (estimate from the kit's
+                                                                      mismatch parameters)
+Noise of both stacks and the tap, worst corner  at most 2.3 uVrms     2.46 uVrms (ff_hot), over budget
+Summed leakage drop, ff_hot (op)                at most 10 mV         2.48 mV
+ipr and the tap's follower                      at most 0.3 uA        100 nA ipr sink, 215 pA ipr,
+                                                                      100 nA follower
+==============================================  ====================  ================================
+
+The tap draws at most 13 nA from the OTA's level shifter at 0.2 V of swing
+(rhigh at bcs), 13% of its 0.1 uA sink. The shifter's gm of about 1.1 uS
+turns that into about 12 mV of source-gate voltage, so the shifter's slope
+falls to about 0.94, and vrefc moves by about 10 mV in phase with shifted,
+which raises the tap fraction to about 0.52. Both are inside the measured
+corner window. The second-order part of the shifter's movement lifts the
+output mean by about 0.4 mV. The tap node's own thermal noise (5 MOhm)
+reaches the input through the stack's conductance over Cin, about 5 nV in
+the band.
+
+The noise split is taken from the noise bench's device contributions, each
+referred to the input with the 40 Hz gain. At ff_hot the 32 stack devices
+take 2.46 uVrms, the tap 0.05 uVrms and everything else 2.67 uVrms. The
+stacks are 7% over the plan's 2.3 uVrms share, because PR_p doubled with
+PR_n and the corner sits at 0.93 Hz there. The noise row, integrated from
+the input-referred spectrum, is 3.88 uVrms against 4 uVrms.
+
+6.3 Conductance against temperature
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The conductance of a stack device is its forward current over UT, and the
+forward current is set from the bench current, so the conductance falls by
+1.26 times from 0 C to 70 C. Across the locked corners that costs less than
+it seems. ss_cold and ss_hot carry wcs capacitors and ff_hot carries bcs, so
+1/UT with the cap_cmim tolerance spans 0.795 to 1.0 of the tt corner, while
+a perfectly flat conductance would span 0.909 to 1.111. The structures below
+were weighed to remove the 1/UT and rejected.
+
+* A reference current proportional to absolute temperature, from the
+  difference of two gate-source voltages over a resistor. The current
+  follows 1/R, and rhigh spans 1020 to 1700 Ohm a square between the kit's
+  bcs and wcs corners, with a temperature coefficient of -2300 ppm/K.
+  Because the locked corners pair wcs resistors with wcs capacitors, the
+  corner would span 1 / (1.25 x 1.1) to 1 / (0.75 x 0.9) of nominal, 0.73
+  to 1.48. rppd (234 to 286 Ohm a square) still gives 0.83 to 1.23.
+* A replica held at a small fixed drain-source voltage, with a known
+  current through it. The voltage would come from a resistor drop (the same
+  spread), a fraction of vdd (which moves by 10% with the supply) or a
+  difference of gate-source voltages (which brings 1/UT back). At 10 mV to
+  25 mV the comparing amplifier's offset would also have to stay well below
+  1 mV.
+* A tap of two resistor types of opposite coefficients (rhigh above, rppd
+  below), whose fraction a rises with temperature. It cancels about two
+  thirds of the 1/UT, but the ratio of the two sheets moves a from 0.468
+  (wcs) to 0.545 (bcs), again against the capacitors.
+
+The conductance therefore keeps following 1/UT, and the window is closed by
+matching and by the ipr ratios (section 6.1). At the crossing corners the
+price shows: ff at 1.32 V and 0 C with bcs capacitors puts the corner
+CROSSING_FIGURE (crossings configuration, ac bench).
+
+6.4 Failures and fixes
+^^^^^^^^^^^^^^^^^^^^^^
+
+**Replica followers of another length.** After the resizing, six of the
+eight replica followers were left at 20 um / 1 um while the stack followers
+were 20 um / 2 um. The stack gates then sat 33 mV higher than the replica's,
+and the corner rose from 0.87 Hz to 2.32 Hz at tt (op bench, stack gate
+against replica gate). Every follower now has one size, and the op bench
+prints the stack devices' own conductance, so such a slip shows in
+pr_device.
+
+**Reference current against the supply.** With the sink uncascoded, ipr
+rose with vdd, 6% above tt at ff, 1.32 V, because the top unit of each sink
+column saw 0.5 V more drain-source voltage than the vbn diode. A cascode
+from vbnc holds that drain near the diode's level.
+
+**Operating point in mismatch samples.** With the new followers two of 20
+samples at tt and one at ss_cold failed the operating point (gmin and source
+stepping failed and the transient operating point stopped in NaN). The pin
+includes now carry starting guesses for ipr and vpr (``.nodeset``), written
+by ``tools/pins.py``, and the failing sample converged with every guess
+tried. All 80 samples of the next run converged.
+
+**Leakage drop and device conductance.** The op bench used to compute the
+device conductance from ipr, which could not fail when the replica left its
+region, and judged leakage only at the summing nodes. It now reads the gds
+of all 32 stack devices at the operating point, prints the least as
+pr_device, and weights every stack node's pin current by the resistance from
+that node to the stack's far end (``benches/leakage_op.inc``, written by
+``tools/pins.py``).

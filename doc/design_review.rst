@@ -288,3 +288,152 @@ that now covers each.
      - minor
      - Model decks use noiseless electrode resistors
      - model_noise row at every corner
+
+6. Findings on the stacks under drift
+-------------------------------------
+
+The controlled stacks were reviewed once they had landed, with runs on
+copies of the circuit (findings 32 to 37), and the plan was revised for a
+tapped pseudo-resistor. A reviewer who had no part in the revision then
+hunted faults in it (findings 38 to 43). The table below lists every finding
+of both rounds with the run that now covers it. Every run named is part of
+CI unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - More pairs do not raise the stack's weak-direction current: sixteen
+       pairs at twice the unit current gave 210 mV of drift at tt against
+       221 mV
+     - serious
+     - PR_n returns to a tap at half the swing between shifted and vrefc,
+       with twice the conductance (design notes, section 6)
+     - drift row, either electrode, both ways, 40 s a case, every corner
+   * - 33
+     - The stacks rectify the signal, so a 4 mVpp input lifted the output
+       mean by 45 mV to 69 mV
+     - serious
+     - The tap halves the swing on the stack
+     - mean_shift row (thd bench, averaged from 1.5 s to 2 s) at every
+       corner; thd and dynamic_range rows
+   * - 34
+     - A two-second drift bench cannot see sum_p's walk, which takes about
+       19 s to restore
+     - serious
+     - The drift bench runs 10 s of 5 mV/s and 30 s held on each electrode,
+       rising and then falling back
+     - drift, drift_cm and drift_tail rows at every corner; drift_cm and
+       drift_tail at fs_cold in crossings.toml
+   * - 35
+     - pr_device read the reference current, not a device
+     - minor
+     - The op bench reads gds of all 32 stack devices at the operating
+       point and prints the least
+     - pr_device row at every corner
+   * - 36
+     - The pins hid the leakage of the inner stack nodes
+     - minor
+     - Every pin current is weighted by the resistance from its node to the
+       stack's far end and summed
+     - stack_leakage row at every corner
+   * - 37
+     - The ipr ratios were single long devices, and ipr came out 80.7 pA at
+       ff_hot
+     - minor
+     - Series stacks of the unit device, a cascoded sink and thick-oxide
+       PMOS units
+     - op bench (op_ipr) at every corner and crossing
+   * - 38
+     - No tap fraction meets the drift at the lowest corner sample of
+       0.521 Hz
+     - fatal
+     - Corner floor of 0.65 Hz: larger matched devices, eight replica
+       followers and a trimmed ratio put the 80 samples at 0.673 Hz to
+       0.962 Hz
+     - hp_min (0.65 Hz) and hp_corner rows with 20 samples at every corner
+   * - 39
+     - A tap with PR_p unchanged makes a non-inverting drift worse
+     - serious
+     - PR_p stays a copy of the PR_n stack on the same vpr line, so its
+       conductance doubled too
+     - drift row on the non-inverting electrode; power_up row
+   * - 40
+     - The noise split did not follow the measured figures
+     - serious
+     - a = 0.5. The stacks and the tap take 2.46 uVrms at ff_hot, above
+       the plan's 2.3 uVrms share, and the total of 3.88 uVrms holds the
+       4 uVrms row (design notes, section 6.2)
+     - noise row at every corner
+   * - 41
+     - A divider returned into vref modulates every stack through the
+       replica loop
+     - serious
+     - The tap's low end is vrefc, a third follower matched to the vref
+       follower
+     - mean_shift and drift rows; op bench (op_vshift)
+   * - 42
+     - Two budgets could not be judged as the benches were written (mean
+       taken at 0.5 s, tail not run at fs_cold)
+     - serious
+     - The THD bench runs 2 s and averages the mean from 1.5 s; the drift
+       bench runs at fs_cold in crossings.toml
+     - mean_shift row; drift_cm and drift_tail at fs_cold
+   * - 43
+     - The booster loops of the regulated cascodes had no stability run
+     - serious
+     - The booster bench opens each booster loop at its cascode gate in a
+       copy of the extracted OTA, and a 50 mV step shows the settling
+     - booster_stability row at every corner
+
+7. Findings on the tapped stacks
+--------------------------------
+
+The design note of the tapped stacks (design notes, section 6) was given with
+the specification and the plan to a reviewer who had no part in it, who
+worked each case by hand and with short runs of the circuit. The table below
+lists what it showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - At ff, 1.32 V, 0 C with bcs passives the high-pass corner is 1.14 Hz
+       (nominal devices), because the conductance follows 1/UT and this
+       crossing pairs the coldest temperature with the smallest Cf
+     - serious
+     - None within the current reference. Only a conductance that does not
+       follow 1/UT closes the window at every crossing (design notes,
+       section 6.3). Listed in signoff/pending
+     - hp_corner figure of crossings.toml at every crossing (printed, no
+       gate)
+   * - 45
+     - The note gave 1 mV of shifter movement for the tap's 13 nA, where
+       the follower's 1.1 uS gives 12 mV, and vrefc moves with it
+     - minor
+     - Note corrected. The slope and the tap fraction it changes are
+       inside the measured corner window
+     - ac bench (hp_corner, hp_min), thd bench (mean_shift)
+   * - 46
+     - At ff_hot the contributors other than the stacks take 3.26 uVrms
+       against the 2.8 uVrms of the plan, taken as the difference of the
+       total and the stacks' share
+     - minor
+     - Split by device, each referred with the 40 Hz gain, the other
+       contributors take 2.67 uVrms and the stacks 2.46 uVrms. The
+       difference came from subtracting a device sum from the total, which
+       the response below the corner raises. The stacks, not the rest,
+       are over their share. The total holds the 4 uVrms row with 3% left
+     - noise row at every corner

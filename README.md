@@ -5,7 +5,8 @@ SG13G2, made to sit beside the ADC of a wearable patch chip. It gives 40 dB of
 gain from a 1.08 V to 1.32 V supply over 0 C to 70 C. Controlled
 pseudo-resistors, stacks of sg13_hv_nmos pairs whose conductance a replica
 loop sets from a reference current, hold its high-pass corner between
-0.45 Hz and 1 Hz.
+0.65 Hz and 1 Hz. The inverting stack returns to a tap at half the output
+swing, so it carries a 5 mV/s electrode drift in either direction.
 
 ## 1. Block diagram
 
@@ -16,11 +17,13 @@ Each block is one hand-written SPICE subcircuit under `ip/`. The top level
               Cin 20 pF   sum_n       Cf 200 fF
     inn o-------||-------+-----------||-----------+
                          |                        |
-                         +--[PR_n stack]-- shifted|
-                         |                   ^    |
-                         +---(-)\            |    |
-                              ota >----------+----+-------o out --> ADC 2 pF
-                         +---(+)/  level shifter  |
+                         +--[PR_n stack]-- tap    |    tap: 10 MOhm to shifted,
+                         |                        |    10 MOhm to vrefc
+                         +---(-)\   level shifter |
+                              ota >--> shifted    |
+                                  |               |
+                                  +---------------+-------o out --> ADC 2 pF
+                         +---(+)/                 |
               Cin 20 pF  |  sum_p               === Cout 3 pF
     inp o-------||-------+                        |
                          +---||--- vss           vss
@@ -34,10 +37,10 @@ The table below lists the blocks and their ports.
 
 | Block | Ports | Contents |
 |---|---|---|
-| `input_network` | vdd vss inp inn sum_p sum_n out shifted vref ipr ctl | Cin, Cf, two stacks of eight sg13_hv_nmos pairs with gate followers, the replica loop |
+| `input_network` | vdd vss inp inn sum_p sum_n out shifted vref vrefc ipr ctl | Cin, Cf, the rhigh tap between shifted and vrefc, two stacks of eight sg13_hv_nmos pairs with gate followers, the replica loop |
 | `ota` | vdd vss inp inn out shifted vbp vbpc vbn vbnc | sg13_hv_pmos pair, stacked mirror loads, regulated output cascodes, level shifter, Cout; drawn in `layout/ota.py` |
-| `bias_mirror` | vdd vss ibias vbp vbpc vbn vbnc ipr | mirror of the 1 uA bench current, cascode biases, the 87 pA reference current ipr |
-| `reference` | vdd vss vbn vref | rhigh divider at vdd/2 (vmid), level shifter |
+| `bias_mirror` | vdd vss ibias vbp vbpc vbn vbnc ipr | mirror of the 1 uA bench current, cascode biases, the 215 pA reference current ipr |
+| `reference` | vdd vss vbn vref vrefc | rhigh divider at vdd/2 (vmid), two matched level shifters (vref for PR_p and the replica, vrefc for the tap) |
 | `moobia` | vdd vss inp inn out ibias | connections only; ties ctl to ipr |
 
 `model/moobia.va` is the behavioural model of the whole amplifier, with the
