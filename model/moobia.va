@@ -48,11 +48,12 @@ module moobia_model(vdd, vss, inp, inn, out, ibias);
 
         // The high-pass is the input less its own low-passed copy, which
         // follows the swing x at the output. The stacks' current saturates
-        // while the output sits above rest, so the copy follows that side
+        // while the slow swing sits above rest, so the copy follows that side
         // at most as fast as a swing of x_sat would make it, and a rising
-        // electrode drift can outrun the stacks.
+        // electrode drift can outrun the stacks. The fast swing is left to
+        // the rectified shift below.
         x         = gain * (V(source, vss) - V(lowpassed, vss));
-        high_side = max(x, 0);
+        high_side = max(V(slow, vss), 0);
         restoring = x - high_side + high_side / sqrt(1 + (high_side / x_sat) * (high_side / x_sat));
         I(lowpassed, vss) <+ -restoring / gain;
         I(lowpassed, vss) <+ ddt(V(lowpassed, vss)) / (2 * `M_PI * f_hp);

@@ -70,12 +70,12 @@ def mean_shift(times, out):
     return float(np.mean(thd.last_periods(times, out, 40, 2)[1])) - KNOWN.v_rest
 
 
-def test_saturation_shifts_the_mean_upward(folder):
+def test_saturation_leaves_a_fast_swing_alone(folder):
     linear = dataclasses.replace(KNOWN, a2=0.0, a3=0.0)
     shifts = [mean_shift(*sine(folder, dataclasses.replace(linear, x_sat=x_sat), 4.0, f"shift_{x_sat:g}"))
-              for x_sat in (10.0, 0.3, 0.1)]
+              for x_sat in (10.0, 0.1)]
     assert abs(shifts[0]) < 1e-3
-    assert 5e-3 < shifts[1] < shifts[2]
+    assert abs(shifts[1]) < 1e-3
 
 
 def drift(folder, parameters, slope, name):
