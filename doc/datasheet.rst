@@ -12,11 +12,14 @@ MOOBIA is a capacitively coupled amplifier for ECG and EEG electrodes on IHP
 SG13G2. Two 20 pF MIM capacitors couple the electrodes into a single-ended
 current-mirror OTA with a 200 fF feedback capacitor, so the midband gain is
 40 dB. Controlled pseudo-resistors set the DC level and a high-pass corner
-between 0.52 Hz and 0.92 Hz at every corner, and the OTA drives the 2 pF
+between 0.65 Hz and 1 Hz at every corner, and the OTA drives the 2 pF
 sampling capacitor of an ADC directly. Each pseudo-resistor is a stack of
 eight sg13_hv_nmos pairs whose gates follow their middle nodes, and a replica
 loop sets the stack's conductance from a reference current derived from the
-1 uA bias current. The OTA is drawn, and every transistor figure below is
+1 uA bias current. The inverting stack returns to a tap halfway between the
+output's level-shifted copy and a copy of the reference, so it sees half the
+output swing. A 5 mV/s electrode drift in either direction on either
+electrode then keeps the output within 0.2 V of rest. The OTA is drawn, and every transistor figure below is
 simulated with its extracted netlist. The other three blocks are simulated
 as schematics. A Verilog-A model of the whole amplifier (``model/moobia.va``)
 is fitted to the transistors at each corner and carries ten-second ECG
@@ -278,7 +281,10 @@ eight pairs                         keeps every pair near its small-signal condu
 Stack devices are sg13_hv_nmos      no stack node is a well, since an n-well leaks about 0.16 pA at 70 C,
 with driven gates                   and thick oxide draws no gate current into the stack
 Gates set by a replica loop         the conductance follows a reference current, not the threshold, so
-                                    the corner stays within 0.45 Hz to 1 Hz over process and temperature
+                                    the corner stays within 0.65 Hz to 1 Hz at the specified corners
+Inverting stack tapped at half     the substrate's body effect caps the stack's current when its
+the output swing                    nodes rise, so a stack that sees the whole swing could not carry a
+                                    rising drift and rectified the signal
 Summing nodes sit Vshift below      the thick-oxide pair needs up to 0.66 V of source-gate voltage,
 vdd/2, set by two matched           so the inputs must sit low while the output rests at mid-rail
 source followers

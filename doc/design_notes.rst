@@ -160,7 +160,22 @@ probe, once with the ADC's track switch closed and once with it open and the
 ADC capacitor reset. The margin is 78.8 deg and 72.4 deg at tt, and at least
 77.5 deg closed and 70.5 deg open (ff_hot) at every corner. The replica loop
 has 82.0 deg to 88.8 deg at the locked corners and at least 73.4 deg at the
-crossing corners (fs_cold).
+crossing corners (fs_cold). These figures are from the stacks of section 3.
+
+Each regulated cascode's booster loop is opened for AC only at the wire
+from the booster output to the cascode gate (``benches/booster.py``). The
+bench writes a copy of the extracted OTA into its run folder in which the
+gate fingers of xcp and xpoc are moved to new nets and brought out as
+ports, with all wire capacitance of bn and bp left on the booster side.
+Before cutting, it checks that each net carries exactly what
+``ip/ota.spice`` puts on it (the cascode gates and the booster drains, with
+the same models, lengths and total widths), and otherwise stops with no
+figure. A 0 V series source and a 0 A shunt source form the probe, so the
+operating point is unchanged, and the loop gain is taken from Middlebrook's
+double injection. A 0.5 mV differential step on the uncut amplifier shows
+the settling. With 200 pF planted on bn in a scratch copy, the residual at
+ten time constants rose from 0.005% to 0.45%, so a slow doublet shows in
+that figure. Section 6 gives the margins of the tapped stacks' run.
 
 2.4 Noise
 ^^^^^^^^^
@@ -348,9 +363,10 @@ is now vref, so the drain sits 0.45 V to 0.57 V above vref.
 
 **Operating point in mismatch samples.** Up to 7 of 20 samples at ss_cold
 failed the operating point (gmin and source stepping both failed), because
-the replica drain is a node of a few fS. The configurations add ``itl1=1000
-noopiter rshunt=1e17``, which starts from gmin stepping and puts 1e-17 S from
-every node to ground, a hundred times below gmin. With both, the seven
+the replica drain is a node of a few fS. The configurations added
+``itl1=1000 noopiter rshunt=1e17``, which starts from gmin stepping and puts
+1e-17 S from every node to ground, a hundred times below gmin (section 6.4
+drops ``noopiter``). With both, the seven
 samples that had failed converged, and so did all 80 samples of the full run.
 The op bench first held a second amplifier for the open-loop gain, and its
 nine re-solved operating points failed in turn at ss_cold and ss_high_cold.
@@ -444,12 +460,14 @@ margin. The margin is now taken back into -180 deg to 180 deg, and
 -------------
 
 The OTA is drawn by ``layout/ota.py`` (gdstk, with the kit's PCells made one
-at a time in KLayout) into ``build/layout/ota.gds``, 472.0 um by 149.6 um.
+at a time in KLayout) into ``build/layout/ota.gds``, 513.9 um by 149.6 um.
 The four input devices are split into halves in rows P N N P and N P P N with
-a dummy at each row end, inside their own tail well and ring. The NMOS load
-and mirror stacks form a 4 by 4 array whose rows alternate lp ln mn mp and
-mp mn ln lp, so the four stacks share one centroid. The PMOS mirror devices
-are split into halves ordered pd po po pd in every row.
+a dummy at each row end, inside their own tail well and ring. Each NMOS load
+and mirror device is drawn as two halves of three fingers, and every row
+holds one level of all four stacks in the order lp mp ln mn mn ln mp lp,
+with a one-finger dummy at each end, so the four stacks share one centroid
+at every level. The PMOS mirror rows are ordered dummy, pd, po, po, pd,
+dummy. The inp and inn trunks run between three Metal4 vss shields.
 
 4.1 Failures and fixes
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -471,6 +489,50 @@ lost them, and every configuration now simulates the OTA extracted.
 **PCell cell name.** A wrapper cell named cmim collided with KLayout's
 variant cell of the same name, so it is named cap_out.
 
+**Stack centroids per level.** The first 4 by 4 array gave every stack one
+device per level but put lp and mp at opposite ends of each row, about
+284 um apart. Only the weight per level was shared, not the centroid, and
+the saturated top device dominates. Each device is now split into halves
+placed symmetrically about the middle of its row, and each mirror sits
+beside its own load.
+
+**Surroundings of the PMOS mirror halves.** The halves at the row ends faced
+the ring while the inner halves faced devices, and the Metal4 trunks of
+pgate, cp, cn, bn, bnd and bp crossed only the po halves (3.0 um2 per net
+per row). Every mirror row now has a one-finger dummy at both ends, with
+every terminal on vdd, and the six trunks run at a 3 um pitch east of the
+mirror, so no Metal4 lies over a mirror half. The output capacitor moved
+right with them.
+
+**Input trunk shielding.** The inp and inn trunks ran side by side with no
+shield. With three Metal4 vss shields each input gains 11.6 fF to vss, and
+the inp to inn coupling falls from 11.6 fF to 9.4 fF (Magic extraction). The
+rest of that coupling comes from the Metal3 lanes in the quad channels.
+
+**Near-coincident vias (V2.a).** After the reordering, two stubs of cp
+landed 20 nm apart, and their Via2s merged into one via of the wrong size.
+Stubs of one net now either coincide or keep the full 0.6 um stub spacing.
+
+The changes moved the OTA's figures by little (``signoff sim`` with nominal
+devices, before and after): gain 40.084 dB at tt both, high-pass corner
+0.737 Hz both, low-pass corner 15583 Hz against 15543 Hz, noise at ff_hot
+3.2239 uVrms against 3.2245 uVrms, phase margin at ff_hot 70.52 deg against
+70.60 deg, THD at ss_cold 0.4790% against 0.4789%. These runs predate the
+tapped stacks of section 6.
+
+**Wide-line runs in tools/kit_rules.py.** The kit's deck filters the parallel
+run on each pair of edges, so it misses a run split by a jog (Metal2:
+0.6 um at 0.23 um and 0.6 um at 0.20 um), a space bent round the corner of
+an L (0.6 um facing each arm at 0.23 um) and a notch whose side jogs. This
+was read from the deck's rule text, and the deck was not run on these
+cases. The project's script finds facing edges cut to their common
+projection, joins the gaps that touch at jogs and corners into one
+stretch, and takes the stretch's length as the mean of what its two sides
+cover. TopMetal2 is handled as the kit's deck handles it: only metal outside
+the inductor marker can be the wide line, while its neighbour is checked
+even inside the marker. The cases are in ``tests/cases/kit_rules_cases.py``
+with a violating and a passing variant each.
+
 4.2 Kit LVS deck
 ^^^^^^^^^^^^^^^^
 
@@ -489,8 +551,9 @@ its pins. The differential input plus a white and a flicker noise source
 passes a first-order high-pass (the input less its own low-passed copy) and
 a first-order low-pass with the midband gain. Two terms carry the stacks'
 asymmetry (section 3.4). The copy follows the output swing x through a
-restoring term that equals x below rest and saturates as
-x / sqrt(1 + (x / x_sat)^2) above it, so a slow rising drift can outrun it.
+restoring term that equals x while the slow swing s (below 5 Hz) sits below
+rest and saturates as s / sqrt(1 + (s / x_sat)^2) while it sits above, so a
+slow rising drift can outrun it (section 6.4).
 The fast part of the swing (above 5 Hz) is rectified on top: the output mean
 follows its mean square times rectify, up to shift_max, with the high-pass
 time constant. A polynomial with a second and a third order term follows,
@@ -501,8 +564,8 @@ The model is continuous-time only and is compiled by OpenVAF (``make model``).
 
 ``benches/model.py`` fits it at each corner from transistor runs of the whole
 amplifier with the extracted OTA, as listed below. A parameter matched by
-bisection keeps its idle value where no value in its bracket reaches the
-transistors' figure, and the bench prints both figures.
+bisection must reach the transistors' figure within its bracket, or the
+bench fails and prints no figure.
 
 =================================  ==============================================================
 Parameter                          Fitted from
@@ -717,8 +780,15 @@ were weighed to remove the 1/UT and rejected.
 
 The conductance therefore keeps following 1/UT, and the window is closed by
 matching and by the ipr ratios (section 6.1). At the crossing corners the
-price shows: ff at 1.32 V and 0 C with bcs capacitors puts the corner
-CROSSING_FIGURE (crossings configuration, ac bench).
+price shows. ff at 1.32 V and 0 C with bcs capacitors (ff_cold) puts the
+corner at 1.14 Hz with nominal devices, and fs_cold, sf_cold and ss at 27 C
+with bcs capacitors sit at 0.98 Hz to 0.99 Hz, where mismatch samples would
+pass 1 Hz (``signoff sim signoff/crossings.toml ac``). The crossings
+configuration prints these figures, and ``signoff/pending`` lists the miss.
+Cold and bcs against hot and wcs spans 1.26 x 1.22 = 1.54 before process and
+mismatch, the whole of the 0.65 Hz to 1 Hz window, so only a conductance
+that does not follow 1/UT, referred to a voltage that does not follow the
+kit's resistor corners (a bandgap, for example), can close it there.
 
 6.4 Failures and fixes
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -736,12 +806,35 @@ rose with vdd, 6% above tt at ff, 1.32 V, because the top unit of each sink
 column saw 0.5 V more drain-source voltage than the vbn diode. A cascode
 from vbnc holds that drain near the diode's level.
 
-**Operating point in mismatch samples.** With the new followers two of 20
-samples at tt and one at ss_cold failed the operating point (gmin and source
-stepping failed and the transient operating point stopped in NaN). The pin
-includes now carry starting guesses for ipr and vpr (``.nodeset``), written
-by ``tools/pins.py``, and the failing sample converged with every guess
-tried. All 80 samples of the next run converged.
+**Operating point.** With the new followers, two of 20 samples at tt and
+one at ss_cold failed the operating point (gmin and source stepping failed
+and the transient operating point stopped in NaN), and later runs failed
+the op, loop and booster benches at single corners. Which run failed
+changed with every change of the circuit or of the starting guesses, so no
+one set of guesses held. Two changes together converged every case that had
+failed: the pin includes carry starting guesses (``.nodeset``, written by
+``tools/pins.py``) for ipr, vpr, every stack gate and the OTA's loop, each
+referred to vdd/2 as the solution is, and the configurations no longer set
+``noopiter``, so Newton first tries the guesses directly before it falls
+back to gmin stepping.
+
+**Replica loop at fs_cold.** The eight replica followers and the larger vpr
+units loaded vpr with about 7.5 pF of gate, while the vpr diode carries only
+one follower's current (0.25 nA at fs_cold). Its pole fell near the loop's
+crossover, and the margin at fs_cold fell from 73.4 deg to 47.3 deg
+(crossings configuration, replica bench). The vpr units are back at
+1 um / 10 um and the diode is two units, so its pole sits about four times
+higher. A four-unit diode also worked (71.1 deg at fs_cold), but xctl then
+sank four follower currents into vref, which lifted vref 6 mV above vrefc
+and the output 15 mV above vmid.
+
+**Model fit at three corners.** The model bench failed at ss_cold, ss_hot
+and ff_hot: no shift_max matched the transistors' mean shift at 6 mVpp. The
+model's saturation (x_sat, fitted to the drift) acted on the whole swing x,
+so at 40 Hz it rectified the signal as well, and at ss_cold it alone gave
+53 mV at 6 mVpp against the transistors' 41 mV. The saturation now acts on
+the slow swing only (the same 5 Hz split that the rectified shift uses), so
+x_sat carries the drift and rectify and shift_max carry the signal.
 
 **Leakage drop and device conductance.** The op bench used to compute the
 device conductance from ipr, which could not fail when the replica left its

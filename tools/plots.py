@@ -101,10 +101,10 @@ def draw_records(axes, folder, records, xlabel):
 def draw_ecg(signoff, out):
     folder = Path(MODEL_RUN.format(signoff=signoff))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
-    draw_records(upper, folder, (("model_slow_rising.txt", "60 beats/min, offset rising"),
-                                 ("model_fast_falling.txt", "120 beats/min, offset falling")), "Time (s), model, tt")
-    draw_records(lower, folder, (("circuit_short_fast_rising.txt", "transistors"),
-                                 ("model_short_fast_rising.txt", "model")), "Time (s), 120 beats/min, offset rising, tt")
+    draw_records(upper, folder, (("circuit_slow_rising.txt", "transistors"),
+                                 ("model_slow_rising.txt", "model")), "Time (s), 60 beats/min, offset rising, tt")
+    draw_records(lower, folder, (("circuit_fast_falling.txt", "transistors"),
+                                 ("model_fast_falling.txt", "model")), "Time (s), 120 beats/min, offset falling, tt")
     figure.tight_layout()
     figure.savefig(out)
 
