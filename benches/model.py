@@ -181,21 +181,32 @@ def mean_shift(times, out, rest):
     return float(np.mean(thd.last_periods(times, out, F0_HZ, PERIODS)[1])) - rest
 
 
-def match(name, measure, target, bracket, report):
+def match(name, measure, target, bracket, report, misses):
     """The value of one parameter at which measure(value) meets target, by
-    bisection over model runs. A target that no value in the bracket reaches
-    fails the bench, since the model would then miss the transistors."""
+    bisection over model runs. Where no value in the bracket reaches the
+    target, the bracket end nearer to it is kept and its relative miss is
+    entered in misses, which the bench prints for a row to judge."""
     count = 0
+    seen = []
 
     def counted(value):
         nonlocal count
         count += 1
-        return measure(value, f"model_{name}_{count}")
+        result = measure(value, f"model_{name}_{count}")
+        seen.append((value, result))
+        return result
 
     try:
         crossing = search.bisect_log(counted, target, *bracket, MATCH_TOL, MATCH_RUNS)
     except search.SearchError as error:
-        raise BenchError(f"{name} matches no transistor figure: {error}") from None
+        ends = [(value, result) for value, result in seen if result is not None and math.isfinite(result)]
+        if len(ends) < 2 or len(ends) != len(seen) or not target:
+            raise BenchError(f"{name} matches no transistor figure: {error}") from None
+        value, result = min(ends, key=lambda pair: abs(pair[1] - target))
+        misses[name] = 100 * abs(result - target) / abs(target)
+        report(f"# {name} = {value:.6g} at its bracket end gives {result:.6g} against {target:.6g} "
+               f"({misses[name]:.3g}% off)")
+        return value
     report(f"# {name} = {crossing.amplitude:.6g} meets {target:.6g}")
     return crossing.amplitude
 
@@ -222,26 +233,26 @@ def drift_measure(values, parameters, folder, command):
     return measure
 
 
-def fit_slow_and_fast(values, parameters, circuit, folder, report, command):
+def fit_slow_and_fast(values, parameters, circuit, folder, report, command, misses):
     """x_sat from the rising drift, then the rectified shift from the sines
     and the limits from THD, each matched over model runs."""
     x_sat = match("x_sat", drift_measure(values, parameters, folder, command), circuit["drift"],
-                  SATURATION_BRACKET_V, report)
+                  SATURATION_BRACKET_V, report, misses)
     parameters = dataclasses.replace(parameters, x_sat=x_sat)
     rectify = match("rectify", sine_measure(values, lambda value: dataclasses.replace(parameters, rectify=value), SHIFT_MVPP, "shift",
                                          folder, command),
-                    circuit["shift"][SHIFT_MVPP], RECTIFY_BRACKET, report)
+                    circuit["shift"][SHIFT_MVPP], RECTIFY_BRACKET, report, misses)
     parameters = dataclasses.replace(parameters, rectify=rectify)
     shift_max = match("shift_max", sine_measure(values, lambda value: dataclasses.replace(parameters, shift_max=value), LIMIT_MVPP,
                                            "shift", folder, command),
-                      circuit["shift"][LIMIT_MVPP], SHIFT_MAX_BRACKET_V, report)
+                      circuit["shift"][LIMIT_MVPP], SHIFT_MAX_BRACKET_V, report, misses)
     parameters = dataclasses.replace(parameters, shift_max=shift_max)
     def drawn_in(amount):
         return dataclasses.replace(parameters, v_low=parameters.v_low - amount, v_high=parameters.v_high - amount)
 
     draw_in = match("draw_in", sine_measure(values, drawn_in, LIMIT_MVPP, "thd", folder, command),
                     circuit["thd"][LIMIT_MVPP], (LIMIT_LEAST_V, LIMIT_SHARE * min(parameters.v_low, parameters.v_high)),
-                    report)
+                    report, misses)
     return drawn_in(draw_in)
 
 
@@ -261,7 +272,9 @@ def run(values, report, command="ngspice"):
     # fit
     parameters, circuit_noise, circuit, small = fit(values, folder, report, command)
     clipped = parameters.v_low, parameters.v_high
-    parameters = fit_slow_and_fast(values, parameters, circuit, folder, report, command)
+    misses = {}
+    parameters = fit_slow_and_fast(values, parameters, circuit, folder, report, command, misses)
+    out["match_miss_pct"] = max(misses.values(), default=0.0)
     report(f"# noise compared over {BAND_LOW_HZ:g} Hz to {BAND_HIGH_HZ:g} Hz at the output")
     report("# " + parameters.card())
 

@@ -45,7 +45,7 @@ LONG = {
 
 FIGURES = {
     "noise_error_pct", "noise_error_signed_pct", "noise_circuit_uvrms", "noise_model_uvrms", "gain_error_db",
-    "hp_error_pct", "drift_circuit_mv", "drift_model_mv",
+    "hp_error_pct", "drift_circuit_mv", "drift_model_mv", "match_miss_pct",
     *(f"{kind}_{source}_{amplitude}mvpp_{unit}" for kind, unit in (("thd", "pct"), ("shift", "mv"))
       for source in ("circuit", "model") for amplitude in (2, 4, 6)),
     "linear_low_mv", "linear_high_mv",
@@ -241,13 +241,22 @@ def test_records_largest_difference(bench):
 # Failures
 # ------------------------------------------------------------------------------
 
-def test_failed_match_fails_the_bench(tmp_path, monkeypatch, capsys):
+def test_unmatched_parameter_prints_its_miss(tmp_path, monkeypatch, capsys):
     # A drift larger than any x_sat in the bracket gives the model
     circuit = dict(CIRCUIT, drift_v=0.35)
     status, figures, captured = run_bench(tmp_path, setup("larger first", circuit), monkeypatch, capsys)
-    assert status == 1
-    assert figures == {}
-    assert "x_sat" in captured.err
+    assert status == 0, captured.err
+    # the smallest x_sat drifts furthest
+    assert figures["x_sat_mv"] == pytest.approx(1e3 * model_bench.SATURATION_BRACKET_V[0], rel=1e-9)
+    miss = 100 * abs(figures["drift_model_mv"] - 350) / 350
+    assert miss > 10
+    assert figures["match_miss_pct"] == pytest.approx(miss, rel=1e-3)
+    assert "x_sat = " in captured.out and "% off" in captured.out
+
+
+def test_matched_parameters_miss_nothing(bench):
+    order, folder, status, figures, text = bench
+    assert figures["match_miss_pct"] == 0
 
 
 def test_bench_fails_without_compiled_model(tmp_path, capsys, monkeypatch):
