@@ -63,39 +63,47 @@ Load                        ADC sampler, 2 pF through a transmission gate
 -----------------------------
 
 The figures below are from ``signoff run signoff/moobia.toml`` on the
-transistors (OTA extracted, the other blocks schematic). Where 20 mismatch
-samples were run, the range covers them. The model's figures are in section 7.
+transistors, with the OTA drawn and extracted and the other three blocks
+simulated as schematics (as read from the run folder's netlists). Where 20
+mismatch samples were run, the range covers them. The model's figures are
+in section 7.
 
 ====================================  ====================  ========================  =====================
 Figure                                tt                    All four corners          Limit
 ====================================  ====================  ========================  =====================
 Gain at 40 Hz                         40.08 dB to 40.10 dB  40.06 dB to 40.10 dB      39 dB to 41 dB
-High-pass corner                      0.63 Hz to 0.82 Hz    0.52 Hz to 0.92 Hz        0.45 Hz to 1 Hz
-Low-pass corner                       15.4 kHz to 15.7 kHz  11.8 kHz to 15.7 kHz      at least 1 kHz
-Input noise, 1 Hz to 250 Hz           2.92 uVrms            2.82 uVrms to 3.22 uVrms  at most 4 uVrms
-THD, 4 mVpp at 40 Hz, after 0.55 s    0.26%                 0.17% to 0.48%            at most 1%
-Output mean shift at 4 mVpp           65 mV                 45 mV to 65 mV            none
-Output peak at 4 mVpp, from vmid      266 mV                247 mV to 266 mV          none
-Dynamic range                         56.8 dB               55.5 dB to 58.0 dB        at least 50 dB
-Supply current, ibias included        11.37 uA              tt only                   at most 14 uA
-Gain through the ADC sampler          40.08 dB              40.06 dB to 40.08 dB      39 dB to 41 dB
-Phase margin, switch closed and open  78.8 deg, 72.4 deg    at least 70.5 deg         at least 60 deg
-Replica loop phase margin             87.2 deg              82.0 deg to 88.8 deg      at least 60 deg
-Stack device conductance              16.8 pS               13.6 pS to 20.8 pS        at least 0.1 pS
-Settling after power-up               8.4 s                 7.9 s to 9.4 s            at most 60 s
-Recovery from a 20 mV step            3.84 s                3.76 s to 4.50 s          at most 5 s
-Output excursion, 5 mV/s drift, 2 s   201 mV                193 mV to 283 mV          at most 200 mV
-Supply rejection at 50 Hz             82.7 dB               81.5 dB to 88.4 dB        at least 60 dB (goal)
-Noise efficiency factor               7.03                  tt only                   at most 5 (goal)
-Folded noise, 1 kS/s ADC              5.78 uVrms            at most 6.69 uVrms        none
-Folded noise, 4 kS/s ADC              3.72 uVrms            at most 4.22 uVrms        none
-Output rest level against vdd/2       1.3 mV                0.5 mV to 2.1 mV          none
+High-pass corner                      0.86 Hz to 0.96 Hz    0.675 Hz to 0.976 Hz      0.65 Hz to 1 Hz
+Low-pass corner                       15.3 kHz to 15.8 kHz  11.7 kHz to 15.8 kHz      at least 1 kHz
+Input noise, 1 Hz to 250 Hz           3.45 uVrms            3.22 uVrms to 3.88 uVrms  at most 4 uVrms
+THD, 4 mVpp at 40 Hz, after 2 s       0.20%                 0.10% to 0.20%            at most 1%
+Output mean shift at 4 mVpp, 1.5 s    33.2 mV               19.7 mV to 33.2 mV        at most 35 mV
+to 2 s
+Output peak at 4 mVpp, from vmid      242 mV                227 mV to 246 mV          none
+Dynamic range                         56.6 dB               55.9 dB to 57.2 dB        at least 50 dB
+Supply current, ibias included        11.55 uA              tt only                   at most 14 uA
+Gain through the ADC sampler          40.09 dB              40.07 dB to 40.09 dB      39 dB to 41 dB
+Phase margin, switch closed and open  78.8 deg, 72.5 deg    at least 70.6 deg         at least 60 deg
+Replica loop phase margin             87.5 deg              83.4 deg to 88.7 deg      at least 60 deg
+Booster loop phase margin, worse      72.0 deg              62.5 deg to 73.4 deg      at least 60 deg
+Stack device conductance, least       42.2 pS               36.9 pS to 44.8 pS        at least 0.1 pS
+Stack leakage drop, worse stack       0.34 mV               0.10 mV to 2.55 mV        at most 10 mV
+Settling after power-up               3.58 s                3.27 s to 4.17 s          at most 60 s
+Recovery from 20 mV steps             1.74 s                1.53 s to 2.18 s          at most 5 s
+Output excursion, 5 mV/s drift        106 mV                99 mV to 143 mV           at most 200 mV
+sum_p against vref in that drift      27.6 mV               27.6 mV to 31.3 mV        at most 60 mV
+Supply rejection at 50 Hz             80.4 dB               80.4 dB to 81.6 dB        at least 60 dB (goal)
+Noise efficiency factor               7.35                  tt only                   at most 5 (goal)
+Folded noise, 1 kS/s ADC              6.00 uVrms            at most 6.93 uVrms        none
+Folded noise, 4 kS/s ADC              4.04 uVrms            at most 4.60 uVrms        none
+Output rest level against vmid        7.6 mV                2.8 mV to 18.2 mV         none
 ====================================  ====================  ========================  =====================
 
 The folded noise is the in-band noise, referred to the input, after ideal
 sampling at the ADC rate. It is an estimate from ``.noise``, because ngspice
-has no periodic noise analysis. The drift excursion misses its limit at tt,
-ss_hot and ff_hot and is listed in ``signoff/pending`` (section 6).
+has no periodic noise analysis. The output rest level sits above vmid by
+twice the offset between the two reference followers, because the tap
+divides the output's level by two. The replica loop's control device sinks
+its current into vref, which lifts vref against vrefc most at ff_hot.
 
 5. Typical curves
 -----------------
@@ -113,20 +121,21 @@ is shown below.
 
 THD at 40 Hz against the differential input amplitude is shown below. The
 points are the transients of the dynamic-range search of the sign-off run
-(0.55 s each, OTA extracted). The distortion rises steeply from 4.5 mVpp to
-7 mVpp, depending on the corner, where the output mean, lifted by the
-stacks' rectification, meets the compression of the output stage.
+(0.55 s each, OTA extracted). The distortion rises steeply above about
+6 mVpp, where the output mean, lifted by the stacks' rectification, meets
+the compression of the output stage. These transients stop before the mean
+has settled, while the THD row of section 4 is taken after 2 s.
 
 .. image:: thd.png
 
 The ECG records of section 7.1 at tt are shown below (model bench of the
-sign-off run): the two ten-second records through the model (upper) and the
-two-second record with a rising offset through the transistors and the
-model (lower).
+sign-off run), each through the transistors and through the model: the
+record at 60 beats a minute with the offset rising (upper) and the record at
+120 beats a minute with the offset falling (lower).
 
 .. image:: ecg.png
 
-The drawn OTA is shown below (``make layout-picture``). It measures 472.0 um
+The drawn OTA is shown below (``make layout-picture``). It measures 513.9 um
 by 149.6 um and passes the kit's DRC deck with no error and LVS.
 
 .. image:: ota_layout.png
@@ -137,96 +146,114 @@ by 149.6 um and passes the kit's DRC deck with no error and LVS.
 The output rests at vdd/2 and stays linear (open-loop gain above 92 dB) over
 vdd/2 +/- 0.2 V at every corner, which a 4 mVpp differential input fills.
 
-The stacks conduct more readily when shifted falls below sum_n than when it
-rises above it, because the body effect lowers the current of the devices
-that sit high in the swing. A 40 Hz signal is therefore partly rectified,
-and the output mean rises by 45 mV to 65 mV for a 4 mVpp input, settling with
-the high-pass time constant. For the same reason a differential drift that
-drives the output upward is the slow direction, and a 5 mV/s drift in that
-direction can outrun the stacks.
+The stacks conduct more readily when their nodes sit below vref than above
+it, because all stack devices share the substrate and the body effect lowers
+the current of the devices that sit high. A 40 Hz signal is therefore partly
+rectified, and the output mean rises by 19.7 mV to 33.2 mV for a 4 mVpp
+input, settling with the high-pass time constant. For the same reason an
+electrode drift that drives the output upward (inn falling or inp rising) is
+the slow direction. The inverting stack returns to a tap at half the output
+swing, so it sees half of either effect, and the corner is held at 0.65 Hz
+or more, where the stack carries the 110 fA of a 5 mV/s drift through 22 pF
+(Cin at wcs) at no more than 0.16 V of output swing.
 
-The table below gives, at each corner, the settling after power-up (supply
-ramped from zero in 100 us with every node at 0 V, output within 50 mV of
-vdd/2), the recovery from a 20 mV step on one electrode (output back within
-50 mV of its rest, the slower of the step up and the step back), and the
-output excursion over 2 s of a rising 5 mV/s differential drift. They are
-from the power_up, step and drift benches of ``signoff run
+The table below gives the output's behaviour under the electrode cases, at
+each corner. Each drift case is 10 s of 5 mV/s on one electrode (50 mV) and
+30 s held, rising first and then falling back, and the figure is the
+output's largest distance from rest. Each step is 20 mV on one electrode,
+up and back after 6 s, and the figure is the slower time for the output to
+return within 50 mV of rest. The common-mode step is 50 mV on both
+electrodes, up and back, and the figure is the output's largest distance
+from rest. The figures are from the drift and step benches of ``signoff run
 signoff/moobia.toml`` (OTA extracted).
 
-==========  ==================  ===================  ==================
-Corner      Power-up settling   Step recovery        Drift excursion
-==========  ==================  ===================  ==================
-tt          8.36 s              3.84 s               201 mV
-ss_cold     7.90 s              3.86 s               193 mV
-ss_hot      9.35 s              4.50 s               283 mV
-ff_hot      8.27 s              3.76 s               201 mV
-Limit       at most 60 s        at most 5 s          at most 200 mV
-==========  ==================  ===================  ==================
+========================  ==========  ==========  ==========  ==========  ==============
+Case                      tt          ss_cold     ss_hot      ff_hot      Limit
+========================  ==========  ==========  ==========  ==========  ==============
+inn drift rising          75.8 mV     81.8 mV     103.6 mV    75.6 mV     at most 200 mV
+inn drift falling         105.8 mV    115.7 mV    142.8 mV    99.4 mV     at most 200 mV
+inp drift rising          105.1 mV    115.0 mV    141.7 mV    98.8 mV     at most 200 mV
+inp drift falling         75.6 mV     81.6 mV     103.4 mV    75.5 mV     at most 200 mV
+sum_p against vref        27.6 mV     28.3 mV     31.3 mV     30.5 mV     at most 60 mV
+Least tail voltage        0.364 V     0.247 V     0.340 V     0.505 V     at least 0.19 V
+inn step, up and back     1.74 s      1.98 s      2.18 s      1.53 s      at most 5 s
+inp step, up and back     1.71 s      1.95 s      2.17 s      1.51 s      at most 5 s
+Common-mode step          3.6 mV      3.8 mV      3.8 mV      3.4 mV      none
+Power-up settling         3.58 s      3.86 s      4.17 s      3.27 s      at most 60 s
+========================  ==========  ==========  ==========  ==========  ==============
 
-The drift excursion misses its limit at tt, ss_hot and ff_hot. The output
-then leaves the +/- 0.2 V window within 2 s, and a longer rising drift clips
-it. A falling drift uses the stronger side of the stacks, and the
-two-second ECG records of section 7 show the difference between the two
-directions on the transistors.
+The non-inverting side restores through PR_p into Cin and Cf, about 50
+times more slowly than the inverting side, so sum_p walks with a drift on
+either electrode. PR_p is a copy of the PR_n stack on the same control
+line, so the output does not follow that walk, and the common-mode step
+moves it by less than 4 mV. The drift on fs_cold, the crossing where the
+tail has the least room, leaves 0.224 V on the tail and sum_p within
+26.2 mV of vref (crossings configuration).
 
-The first cut of this design used uncontrolled MOS-bipolar stacks. Its
-high-pass corner spread from 0.44 Hz at ff_hot to about 0.1 uHz at ss_cold
-(0.0035 Hz to 0.011 Hz over the samples at tt), and a 5 mV/s drift pushed the
-output out of its linear range within 0.41 s at tt. These figures are kept in
-``doc/design_notes.rst`` as the record of what the controlled stacks replaced.
+The high-pass corner follows 1/UT, because the stack conductance is set by a
+reference current derived from the 1 uA bias current. At the specified
+corners the cold ones carry wcs capacitors and the hot ones bcs, so the
+corner stays within 0.675 Hz to 0.976 Hz. Where cold meets bcs capacitors
+(ff, 1.32 V, 0 C) it reaches 1.14 Hz with nominal devices, above the 1 Hz
+limit (``signoff/pending``).
+
+Before the stacks were tapped, the drift on one electrode moved the output
+by 193 mV to 283 mV within 2 s and a 4 mVpp input lifted its mean by 45 mV
+to 69 mV. The first cut of this design used uncontrolled MOS-bipolar
+stacks, whose high-pass corner spread from 0.44 Hz at ff_hot to about
+0.1 uHz at ss_cold. These figures are kept in ``doc/design_notes.rst``.
 
 7. Behavioural model
 --------------------
 
 ``model/moobia.va`` models the whole amplifier between the pins of
 ``moobia``. It holds the midband gain, one high-pass and one low-pass pole,
-a white and a flicker input noise source, the stacks' saturation above rest
-(x_sat) and their rectification of fast swings (rectify, shift_max), a
-polynomial with a second and a third order term, and soft output limits.
-OpenVAF compiles it (``make model``). Its structure and fits are described in
-``doc/design_notes.rst``, section 5.
+a white and a flicker input noise source, the stacks' saturation while the
+slow swing sits above rest (x_sat), their rectification of fast swings
+(rectify, shift_max), a polynomial with a second and a third order term, and
+soft output limits. OpenVAF compiles it (``make model``). Its structure and
+fits are described in ``doc/design_notes.rst``, sections 5 and 6.4.
 
 The model bench fits it at each corner from transistor runs of the whole
 amplifier (OTA extracted) and then checks it against those runs. The fitted
-parameters of the sign-off run are listed below.
+parameters of the sign-off run are listed below. At ff_hot no shift_max
+reaches the transistors' mean shift at 6 mVpp, which grows faster than the
+square of the amplitude there, so the bracket's end is kept and the model
+shifts 9.8% too little (model_fit row, at most 15%).
 
 ==================================  ==========  ==========  ==========  ==========
 Parameter                           tt          ss_cold     ss_hot      ff_hot
 ==================================  ==========  ==========  ==========  ==========
-gain (V/V)                          101.01      101.03      100.87      100.90
-f_hp (Hz)                           0.736       0.820       0.593       0.666
-f_lp (kHz)                          15.6        15.1        11.9        15.6
-white (nV/sqrt(Hz))                 41.6        37.0        48.5        50.2
-flicker at 1 Hz (nV/sqrt(Hz))       1212        1174        1298        1330
-a2 (1/V)                            -0.020      -0.036      -0.013      -0.019
-a3 (1/V^2)                          0.053       -0.140      0.022       0.039
-x_sat (mV)                          118         105         125         141
-rectify (1/V)                       1.93        1.44        1.21        1.77
-shift_max (mV)                      514         122         98          1625
-v_rest (V)                          0.601       0.540       0.541       0.662
-v_low, v_high (mV)                  380, 420    365, 384    330, 357    483, 561
+gain (V/V)                          101.00      100.97      100.87      100.99
+f_hp (Hz)                           0.912       0.872       0.707       0.931
+f_lp (kHz)                          15.5        15.1        11.9        15.5
+white (nV/sqrt(Hz))                 44.5        39.0        50.7        54.1
+flicker at 1 Hz (nV/sqrt(Hz))       1438        1345        1473        1611
+a2 (1/V)                            -0.011      -0.007      -0.004      -0.011
+a3 (1/V^2)                          0.018       -0.029      -0.014      0.014
+x_sat (mV)                          179         159         196         241
+rectify (1/V)                       1.69        1.29        0.94        1.35
+shift_max (mV)                      3460        181         188         10000
+v_rest (V)                          0.608       0.543       0.546       0.678
+v_low, v_high (mV)                  368, 380    328, 336    321, 331    358, 380
 ==================================  ==========  ==========  ==========  ==========
 
 The table below compares the model with the transistors at each corner. Each
-cell gives the model's figure, then the transistors'. The noise is the integrated output noise from 1 Hz to 250 Hz (model_noise row).
-The drift is the output excursion after 2 s of a rising 5 mV/s drift, and
-the two-second records are those of section 7.1. The drift and the mean
-shift at 4 mVpp are matched by the fit, so they show the fit's residue.
-The excursion in the falling record is the one figure the model misses
-(``signoff/pending``, row model_record_excursion).
+cell gives the model's figure, then the transistors'. The noise is the
+integrated output noise from 1 Hz to 250 Hz (model_noise row). The drift is
+the output excursion after 2 s of a rising 5 mV/s drift. The drift, the
+mean shift at 4 mVpp and 6 mVpp and the THD at 6 mVpp are matched by the
+fit, so they show the fit's residue.
 
 ======================================  ==============  ==============  ==============  ==============
 Figure, model against transistors       tt              ss_cold         ss_hot          ff_hot
 ======================================  ==============  ==============  ==============  ==============
-Output noise error (limit 15%)          +1.7%           +2.0%           +1.0%           +1.4%
-Rising drift, 2 s                       205 / 205 mV    192 / 195 mV    288 / 285 mV    199 / 197 mV
-THD at 4 mVpp                           0.22 / 0.26%    0.56 / 0.48%    0.16 / 0.17%    0.21 / 0.22%
-THD at 6 mVpp                           1.64 / 1.69%    3.02 / 2.98%    3.19 / 3.20%    0.27 / 0.25%
-Mean shift at 2 mVpp                    14.0 / 13.7 mV  13.1 / 16.2 mV  9.3 / 10.4 mV   11.5 / 7.9 mV
-Rising record, excursion                292 / 290 mV    275 / 281 mV    354 / 349 mV    286 / 287 mV
-Rising record, R-wave error             +6.4 / +6.0%    +3.3 / +5.2%    +9.2 / -11.9%   +5.8 / +5.8%
-Falling record, excursion               149 / 121 mV    138 / 116 mV    174 / 145 mV    160 / 132 mV
-Falling record, R-wave error            -1.6 / -1.2%    -1.5 / -1.6%    -2.5 / -1.5%    -1.9 / -1.0%
+Output noise error (limit 15%)          +3.8%           +3.3%           +2.1%           +4.1%
+Rising drift, 2 s                       101 / 101 mV    113 / 113 mV    138 / 137 mV    92 / 92 mV
+THD at 4 mVpp                           0.12 / 0.20%    0.08 / 0.15%    0.05 / 0.09%    0.13 / 0.19%
+THD at 6 mVpp                           0.44 / 0.41%    1.12 / 1.05%    0.72 / 0.69%    0.25 / 0.26%
+Mean shift at 2 mVpp                    7.8 / 5.3 mV    5.7 / 6.0 mV    3.9 / 3.0 mV    6.2 / 1.7 mV
+Mean shift at 6 mVpp                    69.1 / 69.4 mV  39.7 / 40.4 mV  29.5 / 30.1 mV  56.2 / 62.4 mV
 ======================================  ==============  ==============  ==============  ==============
 
 7.1 ECG records
@@ -236,31 +263,35 @@ The records are synthetic ECGs (``moobia/ecg.py``) with P, Q, R, S and T
 waves and a 1 mV R wave, on a 50 mV differential electrode offset that moves
 by 50 mV over ten seconds, fed through the 51 kOhm and 47 nF electrodes into
 the ADC load. One record runs at 60 beats a minute with the offset rising to
-100 mV, the other at 120 beats a minute with the offset falling to 0 mV. The
-excursion is the largest distance of the output from its rest. The R-wave
-error is the R amplitude at the output (peak less the PR segment) against
-40 dB times the same measure at the input, worst over the beats after the
-first 2 s. An output that moves between the PR segment and the R peak adds
-to this figure, so a fast drift also shows as R-wave error. The linear
-range is where the model's incremental gain stays within 1 dB of its value
-at rest, and the headroom is its smaller side less the excursion. The two-second records are the 120 beats a minute record,
-once with the offset rising and once falling, with the R waves taken after
-0.5 s. The table below gives the ten-second records through the model.
+100 mV, the other at 120 beats a minute with the offset falling to 0 mV.
+Both run through the transistors and through the model, sampled every
+1 ms. The excursion is the largest distance of the output from its rest.
+The R-wave error is the R amplitude at the output (peak less the PR
+segment) against 40 dB times the same measure at the input, worst over the
+beats after the first 2 s. An output that moves between the PR segment and
+the R peak adds to this figure, so a fast drift also shows as R-wave error.
+The linear range is where the model's incremental gain stays within 1 dB of
+its value at rest, and the headroom is its smaller side less the
+excursion. The table below gives both records, each cell the model's figure
+and then the transistors'.
 
-=========================================  ==========  ==========  ==========  ==========
-Figure, worse of the two records           tt          ss_cold     ss_hot      ff_hot
-=========================================  ==========  ==========  ==========  ==========
-Output excursion (mV)                      375         351         357         328
-R-wave error after 2 s (limit 10%)         +2.8%       -5.6%       -100%       +1.7%
-Linear range below, above rest (mV)        360, 398    340, 349    309, 334    463, 540
-Headroom (limit 0 mV)                      -14         -10         -48         +136
-=========================================  ==========  ==========  ==========  ==========
+=========================================  ==============  ==============  ==============  ==============
+Figure, model against transistors          tt              ss_cold         ss_hot          ff_hot
+=========================================  ==============  ==============  ==============  ==============
+Rising record, excursion (mV)              194 / 195       205 / 207       232 / 234       185 / 186
+Rising record, R-wave error                -3.9 / -1.9%    -4.0 / -1.5%    -3.1 / -1.2%    -4.1 / -2.3%
+Falling record, excursion (mV)             128 / 119       132 / 125       153 / 147       126 / 121
+Falling record, R-wave error               -1.2 / -1.6%    -1.2 / -1.6%    -0.7 / -1.1%    -1.3 / -1.7%
+Linear range below, above rest (mV)        347, 358        306, 312        298, 309        337, 358
+Headroom, transistors (limit 0 mV)         152             98              65              150
+=========================================  ==============  ==============  ==============  ==============
 
-The rising record drives the output past its linear range at tt, ss_cold
-and ss_hot, and at ss_hot into its upper limit, where the R waves are
-clipped. This is the drift of section 6 seen over ten seconds: the rising
-offset outruns the stacks. The falling record stays within 175 mV of rest
-at every corner with an R-wave error of at most 0.7%.
+Both records stay inside the linear range at every corner on the
+transistors, with R-wave errors of 2.3% at most against the 10% row. The
+model follows the excursions within 7.3% (model_record_excursion), but in
+the rising record its R waves come out 1.8 to 2.4 points smaller than the
+transistors', against the 2-point row (model_record_r_wave, listed in
+``signoff/pending``).
 
 8. Changes from the original technique
 --------------------------------------

@@ -686,10 +686,10 @@ The corner window also had to close. The plan's floor for the drift is
 0.65 Hz at ss_hot, while the corner spanned 0.52 Hz to 0.92 Hz over the
 corners and samples. Three changes narrowed it.
 
-* The stack devices are 0.3 um / 40 um, the followers 20 um / 2 um, and the
-  vpr units 2 um / 20 um. The replica's gate is driven by eight follower
-  copies on eight vpr units, so its offset averages. The mismatch sigma of
-  the corner fell from about 6% to 2.3% (ac bench, 20 samples at tt).
+* The stack devices are 0.3 um / 40 um and the followers 20 um / 2 um. The
+  replica's gate is driven by eight follower copies on eight vpr units, so
+  its offset averages. The mismatch sigma of the corner fell from about 6%
+  to 2.3% (ac bench, 20 samples at tt).
 * The ipr ratios are series stacks of the unit device, the sink is
   cascoded from vbnc, and the PMOS units are sg13_hv_pmos. The span of ipr
   over the corners fell from 85 pA to 98 pA (about 1.15 to 1) to 182 pA to
@@ -706,28 +706,30 @@ The table below compares the tapped stacks with every budget of the plan.
 The drift current follows I = (G UT / (a k)) (1 - exp(-a k V / UT)) at V of
 output swing, with G = 2 pi Cf f_c. At ss_hot (UT = 29.6 mV, Cf at wcs)
 110 fA at 0.16 V needs f_c of at least 0.65 Hz. The figures are from
-``signoff sim signoff/moobia.toml`` on the bench named, with the OTA drawn
-and extracted and the other blocks schematic.
+``signoff run signoff/moobia.toml`` on the bench named, with the OTA drawn
+and extracted and the other blocks schematic, except the noise split, which
+is from the device contributions of an earlier ``signoff sim`` noise run of
+the same stacks (3.878 uVrms at ff_hot, against 3.881 uVrms in the run).
 
 ==============================================  ====================  ================================
 Budget                                          Limit                 Figure
 ==============================================  ====================  ================================
 Tap fraction a                                  at least 0.5          0.5, matched rhigh segments
-High-pass corner, 4 corners, 20 samples         0.65 Hz to 1.0 Hz     0.673 Hz (ss_hot) to 0.962 Hz
+High-pass corner, 4 corners, 20 samples         0.65 Hz to 1.0 Hz     0.675 Hz (ss_hot) to 0.976 Hz
 (ac)                                                                  (ff_hot)
-Swing at which PR_n carries 110 fA, lowest      at most 0.16 V        0.156 V (from the formula
-sample                                                                above, 0.673 Hz at ss_hot)
+Swing at which PR_n carries 110 fA, lowest      at most 0.16 V        0.155 V (from the formula
+sample                                                                above, 0.675 Hz at ss_hot)
 Drift on either electrode, both ways (drift)    at most 200 mV        99.5 mV (ff_hot) to 142.7 mV
                                                                       (ss_hot)
 sum_p against vref in the same runs             within 60 mV          27.6 mV (tt) to 31.3 mV (ss_hot)
 Tail source-drain voltage in the same runs      at least 0.19 V       0.247 V (ss_cold)
-Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         19.0 mV (ss_hot) to 33.1 mV (tt)
+Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         19.7 mV (ss_hot) to 33.2 mV (tt)
 PR_p against PR_n                               ratio 0.9 to 1.1      copies on one vpr line, 1.00
                                                                       nominal; mismatch sigma about
                                                                       2.4% (estimate from the kit's
                                                                       mismatch parameters)
 Noise of both stacks and the tap, worst corner  at most 2.3 uVrms     2.46 uVrms (ff_hot), over budget
-Summed leakage drop, ff_hot (op)                at most 10 mV         2.48 mV
+Summed leakage drop, ff_hot (op)                at most 10 mV         2.55 mV
 ipr and the tap's follower                      at most 0.3 uA        100 nA ipr sink, 215 pA ipr,
                                                                       100 nA follower
 ==============================================  ====================  ================================
@@ -843,3 +845,12 @@ of all 32 stack devices at the operating point, prints the least as
 pr_device, and weights every stack node's pin current by the resistance from
 that node to the stack's far end (``benches/leakage_op.inc``, written by
 ``tools/pins.py``).
+
+**Planted faults.** The replica fault (20 replica devices in place of 200)
+no longer gives a verdict: under it the followers carry ten times their
+current, and one of its 80 ac runs (ss_hot, sample 8) fails the operating
+point, so hp_corner reads as an error rather than a miss. It stays listed
+in ``signoff/pending``. A second circuit fault comes with the tap:
+``tests/faults/stack_untapped.patch`` returns PR_n to shifted instead of the
+tap, and the mean_shift row catches it (64.7 mV at tt and 52.5 mV at
+ss_hot against 35 mV, ``signoff sim`` of the thd bench on a patched copy).

@@ -355,8 +355,8 @@ CI unless it says otherwise.
        0.521 Hz
      - fatal
      - Corner floor of 0.65 Hz: larger matched devices, eight replica
-       followers and a trimmed ratio put the 80 samples at 0.673 Hz to
-       0.962 Hz
+       followers and a trimmed ratio put the 80 samples at 0.675 Hz to
+       0.976 Hz
      - hp_min (0.65 Hz) and hp_corner rows with 20 samples at every corner
    * - 39
      - A tap with PR_p unchanged makes a non-inverting drift worse

@@ -51,50 +51,67 @@ bench fits its parameters to the transistors at each corner.
 
 The figures below come from `signoff run signoff/moobia.toml`. The
 transistor rows are simulated with the OTA drawn and extracted and the other
-blocks as schematics, with 20 mismatch samples for gain and both corners.
-The model rows come from the Verilog-A model fitted at each corner by the
-model bench. The worst corner is the corner and sample whose figure lies
-closest to its limit.
+blocks as schematics, as read from the run folder's netlists (signoff labels
+every row "on the schematic" in a configuration of kind models). Gain and
+both corners have 20 mismatch samples at each corner. The model rows come
+from the Verilog-A model fitted at each corner by the model bench. The
+worst corner is the corner and sample whose figure lies closest to its
+limit.
 
 | Row | Source | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| gain | transistors | 39 dB to 41 dB | 40.08 dB to 40.10 dB | 40.10 dB, ss_cold | met |
-| hp_corner | transistors | at most 1 Hz | 0.63 Hz to 0.82 Hz | 0.92 Hz, ss_cold | met |
-| hp_min | transistors | at least 0.45 Hz | 0.63 Hz | 0.52 Hz, ss_hot | met |
-| lp_corner | transistors | at least 1 kHz | 15.4 kHz | 11.8 kHz, ss_hot | met |
-| noise | transistors | at most 4 uVrms | 2.92 uVrms | 3.22 uVrms, ff_hot | met |
-| thd | transistors | at most 1% | 0.26% | 0.48%, ss_cold | met |
-| dynamic_range | transistors | at least 50 dB | 56.8 dB | 55.5 dB, ss_cold | met |
-| supply_current | transistors | at most 14 uA | 11.37 uA | tt only | met |
-| function_tt | transistors | 39 dB to 41 dB | 40.08 dB | tt only | met |
-| function | transistors | 39 dB to 41 dB | 40.08 dB | 40.08 dB, ff_hot | met |
-| stability | transistors | at least 60 deg | 72.4 deg | 70.5 deg, ff_hot | met |
-| model_noise | model against transistors | at most 15% | 1.7% | 2.0%, ss_cold | met |
-| replica_stability | transistors | at least 60 deg | 87.2 deg | 82.0 deg, ss_cold | met |
-| pr_device | transistors | at least 0.1 pS | 16.8 pS | 13.6 pS, ff_hot | met |
-| power_up | transistors | at most 60 s | 8.4 s | 9.4 s, ss_hot | met |
-| step_recovery | transistors | at most 5 s | 3.84 s | 4.50 s, ss_hot | met |
-| drift | transistors | at most 200 mV | 201 mV | 283 mV, ss_hot | unmet, pending |
-| record_headroom | model | at least 0 mV | -14 mV | -48 mV, ss_hot | unmet, pending |
-| record_r_wave | model | at most 10% | 2.8% | 100%, ss_hot | unmet, pending |
-| model_record_r_wave | model against transistors | at most 2% | 0.4% | 21%, ss_hot | unmet, pending |
-| model_record_excursion | model against transistors | at most 15% | 23.5% | 23.5%, tt | unmet, pending |
-| nef (stretch) | transistors | at most 5 | 7.03 | tt only | unmet |
-| psrr (stretch) | transistors | at least 60 dB | 82.7 dB | 81.5 dB, ss_cold | met |
+| gain | transistors | 39 dB to 41 dB | 40.08 dB to 40.10 dB | 40.10 dB, tt | met |
+| hp_corner | transistors | at most 1 Hz | 0.86 Hz to 0.96 Hz | 0.976 Hz, ff_hot | met |
+| hp_min | transistors | at least 0.65 Hz | 0.86 Hz | 0.675 Hz, ss_hot | met |
+| lp_corner | transistors | at least 1 kHz | 15.3 kHz | 11.7 kHz, ss_hot | met |
+| noise | transistors | at most 4 uVrms | 3.45 uVrms | 3.88 uVrms, ff_hot | met |
+| thd | transistors | at most 1% | 0.20% | 0.20%, tt | met |
+| dynamic_range | transistors | at least 50 dB | 56.6 dB | 55.9 dB, ss_hot | met |
+| supply_current | transistors | at most 14 uA | 11.55 uA | tt only | met |
+| function_tt | transistors | 39 dB to 41 dB | 40.085 dB | tt only | met |
+| function | transistors | 39 dB to 41 dB | 40.085 dB | 40.094 dB, ff_hot | met |
+| stability | transistors | at least 60 deg | 72.5 deg | 70.6 deg, ff_hot | met |
+| replica_stability | transistors | at least 60 deg | 87.5 deg | 83.4 deg, ss_cold | met |
+| booster_stability | transistors | at least 60 deg | 72.0 deg | 62.5 deg, ff_hot | met |
+| power_up | transistors | at most 60 s | 3.58 s | 4.17 s, ss_hot | met |
+| model_noise | model against transistors | at most 15% | 3.8% | 4.1%, ff_hot | met |
+| drift | transistors | at most 200 mV | 106 mV | 143 mV, ss_hot | met |
+| drift_cm | transistors | at most 60 mV | 27.6 mV | 31.3 mV, ss_hot | met |
+| drift_tail | transistors | at least 0.19 V | 0.364 V | 0.247 V, ss_cold | met |
+| mean_shift | transistors | at most 35 mV | 33.2 mV | 33.2 mV, tt | met |
+| step_recovery | transistors | at most 5 s | 1.74 s | 2.18 s, ss_hot | met |
+| stack_leakage | transistors | at most 10 mV | 0.34 mV | 2.55 mV, ff_hot | met |
+| pr_device | transistors | at least 0.1 pS | 42.2 pS | 36.9 pS, ss_hot | met |
+| record_headroom | transistors | at least 0 mV | 152 mV | 65 mV, ss_hot | met |
+| record_r_wave | transistors | at most 10% | 1.9% | 2.3%, ff_hot | met |
+| model_record_excursion | model against transistors | at most 15% | 7.3% | 7.3%, tt | met |
+| model_record_r_wave | model against transistors | at most 2 points | 2.0 | 2.4, ss_cold | unmet, pending |
+| model_fit | model against transistors | at most 15% | 0% | 9.8%, ff_hot | met |
+| nef (stretch) | transistors | at most 5 | 7.35 | tt only | unmet |
+| psrr (stretch) | transistors | at least 60 dB | 80.4 dB | 80.4 dB, tt | met |
 
 The drawn OTA alone passes `signoff run signoff/ota.toml`: the kit's DRC
-deck with no error, LVS, extraction, and a phase margin of 70.5 deg to
-74.6 deg in the amplifier's capacitor network. `signoff run
-signoff/crossings.toml` holds the operating point, the replica loop and THD
-at seven corners that the lock leaves out.
+deck with no error, LVS, extraction, and a phase margin of 70.6 deg to
+74.7 deg in the amplifier's capacitor network. `signoff run
+signoff/crossings.toml` holds the operating point, the replica loop, THD and
+the non-inverting drift at seven corners that the lock leaves out, and
+prints the high-pass corner there.
 
 ![OTA layout](doc/ota_layout.png)
 
+Before the inverting stack was tapped, the same run gave a drift of 201 mV
+at tt and 283 mV at ss_hot, a mean shift of 45 mV to 69 mV at 4 mVpp, and a
+high-pass corner of 0.52 Hz to 0.92 Hz, with the ten-second records through
+the model alone leaving the linear range at tt, ss_cold and ss_hot (-48 mV
+of headroom at ss_hot). Noise was then 2.92 uVrms at tt and 3.22 uVrms at
+ff_hot, and the supply current 11.37 uA.
+
 What is not met is listed with its reason in `signoff/pending`, which CI
-prints. The rows record_headroom and record_r_wave miss for the same reason
-as drift: a rising 5 mV/s electrode drift outruns the stacks. The datasheet is `doc/datasheet.rst`, the
-design's failures and hazard runs are in `doc/design_notes.rst`, and the
-review findings with the run that covers each are in `doc/design_review.rst`.
+prints: the model's R-wave agreement in the rising record, the high-pass
+corner at the cold crossings with bcs capacitors, and the stretch row nef.
+The datasheet is `doc/datasheet.rst`, the design's failures and hazard runs
+are in `doc/design_notes.rst`, and the review findings with the run that
+covers each are in `doc/design_review.rst`.
 
 ## 3. Sign-off and tests
 
@@ -124,7 +141,11 @@ project's own check of LU.b and the wide-line spacing on the drawn OTA),
 `make layout-picture`, `make gmid` (gm/ID tables of the kit's devices under
 `build/gmid`), `python3 tools/pr_sizing.py` (the device figures behind the
 pseudo-resistor choice), `make pins` (the benches' operating-point pins,
-written from `ip/input_network.spice`) and `make plots` (the datasheet's
-curves). numpy, pytest, matplotlib and gdstk come from the package registry,
-and the klayout module too where the machine does not have it. The
-measurement code needs no scipy, so none is installed.
+their starting guesses and the op bench's leakage sum, written from
+`ip/input_network.spice`) and `make plots` (the datasheet's curves). `make`
+and `make sim` write to `build/function` and `build/sim`, so the records of
+the last `signoff run` stay under `build/signoff`. `.ci/run` makes a virtual
+environment under `build/venv` (with the machine's site packages) and
+installs numpy, pytest, matplotlib and gdstk into it from the package
+registry, and the klayout module too where the machine does not have it.
+The measurement code needs no scipy, so none is installed.
