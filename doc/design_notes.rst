@@ -112,8 +112,10 @@ ripple at 50 Hz reaches the signal path through the OTA, not the reference
 2. Hazard runs
 --------------
 
-The runs below cover the hazards of the plan for the current circuit. Unless
-a section says otherwise, each figure is from ``signoff run
+The runs below cover the hazards of the plan for the controlled stacks of
+section 3, before the tap of section 6. The same benches run on the tapped
+stacks, and ``doc/datasheet.rst`` gives their figures from the latest run.
+Unless a section says otherwise, each figure is from ``signoff run
 signoff/moobia.toml`` (or ``signoff/crossings.toml`` for the crossing
 corners), with the OTA drawn and extracted and the other blocks schematic.
 
