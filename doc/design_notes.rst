@@ -856,3 +856,16 @@ in ``signoff/pending``. A second circuit fault comes with the tap:
 ``tests/faults/stack_untapped.patch`` returns PR_n to shifted instead of the
 tap, and the mean_shift row catches it (64.7 mV at tt and 52.5 mV at
 ss_hot against 35 mV, ``signoff sim`` of the thd bench on a patched copy).
+
+**R waves of the model in the rising record.** In the ten-second record with
+the offset rising, the model's R waves come out 1.8 to 2.4 points smaller
+than the transistors' (for example -3.9% against -1.5% at ss_cold), while
+the falling record agrees within 0.5 points, and the row
+model_record_r_wave (2 points) misses. Two changes were tried. Moving the
+saturation onto the slow swing (above) took the row from 21 points to
+2.4 points. Letting the saturation see only the swing below 1 Hz, so that
+an R wave could not move it, changed the rising record's R-wave error by
+less than 0.1 point at tt and ss_cold (-3.82% and -3.91% against -3.91% and
+-3.99%, ``signoff sim`` of the model bench on a copy), so it was not kept.
+With the first attempt of section 5.1 these are three recorded attempts,
+and the cause is not yet found.
