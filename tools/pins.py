@@ -150,9 +150,9 @@ def render_leakage(nodes, devices, inner):
     return "\n".join(lines) + "\n"
 
 
-# include file, outer prefix, inner prefix, element
 LEAKAGE_INNER = "xnet."
 
+# include file, outer prefix, inner prefix, element
 FILES = [
     ("pins_ac.inc", "xdut.", "xdut.xnet.", "inductor"),
     ("pins_ac_blocks.inc", "", "xnet.", "inductor"),
