@@ -100,9 +100,9 @@ xen sn inn electrode
 
 * blocks, booster loops cut for AC only
 xnet  vdd 0 inp inn sum_p sum_n out shifted vref vrefc ipr ipr input_network
-xota  vdd 0 sum_p sum_n out shifted vbp vbpc vbn vbnc {ports} {OPEN_CELL}
-xbias vdd 0 ibias vbp vbpc vbn vbnc ipr          bias_mirror
-xref  vdd 0 vbn vref vrefc                       reference
+xota  vdd 0 sum_p sum_n out shifted vbp vbpc vbn vbnc {ports}  {OPEN_CELL}
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr                        bias_mirror
+xref  vdd 0 vbn vref vrefc                                     reference
 
 * Tian probes: series voltage from the booster, shunt current into the gate
 {probes}

@@ -17,9 +17,9 @@ xen sn inn electrode
 
 * blocks, loop opened at the OTA output for AC only
 xnet  vdd 0 inp inn sum_p sum_n out shifted vref vrefc ipr ipr input_network
-xota  vdd 0 sum_p sum_n drive shifted vbp vbpc vbn vbnc ota
-xbias vdd 0 ibias vbp vbpc vbn vbnc ipr          bias_mirror
-xref  vdd 0 vbn vref vrefc                             reference
+xota  vdd 0 sum_p sum_n drive shifted vbp vbpc vbn vbnc        ota
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr                        bias_mirror
+xref  vdd 0 vbn vref vrefc                                     reference
 
 * Tian probe: series voltage, then shunt current
 vprobe drive out dc 0 ac 0

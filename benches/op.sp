@@ -17,11 +17,11 @@ xen sn inn electrode
 xnet  vdd 0 inp inn sum_p sum_n out shifted vref vrefc ipr ipr input_network
 vgp   sum_p gate_p 0
 vgn   sum_n gate_n 0
-xota  vdd 0 gate_p gate_n ota_out shifted vbp vbpc vbn vbnc ota
+xota  vdd 0 gate_p gate_n ota_out shifted vbp vbpc vbn vbnc    ota
 vload ota_out out 0
-xbias vdd 0 ibias vbp vbpc vbn vbnc ipr_feed     bias_mirror
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr_feed                   bias_mirror
 vipr  ipr_feed ipr 0
-xref  vdd 0 vbn vref vrefc                             reference
+xref  vdd 0 vbn vref vrefc                                     reference
 xadc  out adc_cap
 
 .option reltol=1e-4

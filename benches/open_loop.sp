@@ -7,11 +7,11 @@ vdd   vdd   0 {vdd}
 ibias ibias 0 1u
 
 * The reference current of the bias mirror is not used here and returns to vdd.
-xbias vdd 0 ibias vbp vbpc vbn vbnc vdd                   bias_mirror
-xref  vdd 0 vbn vref vrefc                                      reference
+xbias vdd 0 ibias vbp vbpc vbn vbnc vdd               bias_mirror
+xref  vdd 0 vbn vref vrefc                            reference
 
 * output servoed to vmid + delta below 1 mHz
-xota  vdd 0 vref open_n out shifted vbp vbpc vbn vbnc    ota
+xota  vdd 0 vref open_n out shifted vbp vbpc vbn vbnc ota
 xadc  out adc_cap
 vdelta delta 0 0
 bservo servo 0 v = v(out) - v(xref.vmid) + v(vref) - v(delta)

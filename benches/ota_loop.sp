@@ -9,8 +9,8 @@
 * supply and bias
 vdd   vdd   0 {vdd}
 ibias ibias 0 1u
-xbias vdd 0 ibias vbp vbpc vbn vbnc ipr bias_mirror
-xref  vdd 0 vbn vref vrefc                    reference
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr                 bias_mirror
+xref  vdd 0 vbn vref vrefc                              reference
 
 * The pseudo-resistor current is not used here and is sunk by a source.
 vipr ipr 0 dc 0.6
@@ -46,7 +46,7 @@ rdcp sum_p vref    1e13
 * OTA, loop opened at its output for AC only
 * ------------------------------------------------------------------------------
 
-xota vdd 0 sum_p sum_n drive shifted vbp vbpc vbn vbnc ota
+xota  vdd 0 sum_p sum_n drive shifted vbp vbpc vbn vbnc ota
 
 * Tian probe: series voltage, then shunt current
 vprobe drive out dc 0 ac 0

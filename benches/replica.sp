@@ -17,9 +17,9 @@ xen sn inn electrode
 
 * blocks, replica loop opened between ipr and ctl for AC only
 xnet  vdd 0 inp inn sum_p sum_n out shifted vref vrefc ipr ctl input_network
-xota  vdd 0 sum_p sum_n out shifted vbp vbpc vbn vbnc     ota
-xbias vdd 0 ibias vbp vbpc vbn vbnc ipr                   bias_mirror
-xref  vdd 0 vbn vref vrefc                                      reference
+xota  vdd 0 sum_p sum_n out shifted vbp vbpc vbn vbnc          ota
+xbias vdd 0 ibias vbp vbpc vbn vbnc ipr                        bias_mirror
+xref  vdd 0 vbn vref vrefc                                     reference
 xadc  out adc_cap
 
 * 1e30 H closes the loop in the operating point, 1e6 F injects above it
