@@ -34,7 +34,7 @@ module moobia_model(vdd, vss, inp, inn, out, ibias);
     parameter real x_max       = 1       from (0:inf);    // reach of the polynomial, V
     parameter real f_ripple    = 5       from (0:inf);    // fast and slow swing split, Hz
 
-    real x, y, high_side, restoring, drive, shaped, over, under;
+    real x, y, high_side, spread, restoring, drive, shaped, over, under;
 
     analog begin
         // inputs and bias pins
@@ -50,11 +50,13 @@ module moobia_model(vdd, vss, inp, inn, out, ibias);
         // follows the swing x at the output. The stacks' current saturates
         // while the slow swing sits above rest, so the copy follows that side
         // at most as fast as a swing of x_sat would make it, and a rising
-        // electrode drift can outrun the stacks. The fast swing is left to
-        // the rectified shift below.
+        // electrode drift can outrun the stacks. A fast swing about that
+        // level sees the saturation's slope, the stacks' smaller incremental
+        // conductance there; its rectification is left to the shift below.
         x         = gain * (V(source, vss) - V(lowpassed, vss));
         high_side = max(V(slow, vss), 0);
-        restoring = x - high_side + high_side / sqrt(1 + (high_side / x_sat) * (high_side / x_sat));
+        spread    = 1 + (high_side / x_sat) * (high_side / x_sat);
+        restoring = high_side / sqrt(spread) + (x - high_side) / (spread * sqrt(spread));
         I(lowpassed, vss) <+ -restoring / gain;
         I(lowpassed, vss) <+ ddt(V(lowpassed, vss)) / (2 * `M_PI * f_hp);
 

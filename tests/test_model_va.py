@@ -96,6 +96,27 @@ def test_saturation_slows_a_rising_drift_only(folder):
     assert drift(folder, saturated, -10e-3, "falling_saturated")[-1] == pytest.approx(-settled, rel=0.02)
 
 
+def droop(folder, parameters, name):
+    """Droop (V) of a 10 mV, 20 ms output pulse on a rising drift that holds
+    the slow swing at 0.1 V when x_sat is 0.1 V."""
+    slope = 2 * math.pi * parameters.f_hp * (0.1 / math.sqrt(2)) / parameters.gain
+    source = (f"vsp sp spulse pwl(0 25m 4 {25e-3 + 4 * slope:.9g})\n"
+              "vpulse spulse 0 pulse(0 0.1m 3.5 1u 1u 20m 10)\nvsn sn 0 dc -25m")
+    analysis = f"save out\ntran 0.1m 3.6 0 0.1m\nwrdata {name}.txt v(out)"
+    path = run_ngspice(folder, name, deck(parameters, source, analysis), f"{name}.txt")
+    names, data = thd.read_wrdata(path)
+    times, out = data[:, 0], thd.column(path, names, data, "v(out)")
+    return float(np.interp(3.502, times, out) - np.interp(3.5195, times, out))
+
+
+def test_fast_swing_above_rest_sees_the_saturation_slope(folder):
+    linear = dataclasses.replace(KNOWN, a2=0.0, a3=0.0)
+    full = droop(folder, linear, "droop_linear")
+    assert full == pytest.approx(10e-3 * (1 - math.exp(-0.0175 * 2 * math.pi * 0.7)), rel=0.1)
+    ratio = droop(folder, dataclasses.replace(linear, x_sat=0.1), "droop_saturated") / full
+    assert 0.2 < ratio < 0.5
+
+
 def test_rectified_shift_follows_fast_swings_only(folder):
     linear = dataclasses.replace(KNOWN, a2=0.0, a3=0.0)
     rectified = dataclasses.replace(linear, rectify=2.0)
