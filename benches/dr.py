@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """Dynamic range of the amplifier: the differential 40 Hz input that gives
 1% THD over the input-referred noise from 1 Hz to 250 Hz. Runs one .noise
-deck and a log-amplitude bisection of THD transients in $SIGNOFF_DIR."""
+deck and a log-log interpolating search of THD transients in $SIGNOFF_DIR."""
 
 import argparse
 import math
@@ -22,7 +22,7 @@ from moobia.bench import command_main, noise_deck, run_ngspice, sine_deck, write
 F0_HZ          = 40.0
 PERIODS        = 2
 THD_TARGET_PCT = 1.0
-BRACKET_MVPP   = (2.0, 40.0)
+BRACKET_MVPP   = (4.0, 10.0)
 TOLERANCE      = 0.03
 MAX_TRANSIENTS = 8
 BAND_LOW_HZ    = 1.0
@@ -43,7 +43,7 @@ def dynamic_range(values, report=print, command="ngspice"):
     noise_rms = noise.band_rms(frequency, inoise, BAND_LOW_HZ, BAND_HIGH_HZ)
     report(f"# input-referred noise over 1 Hz to 250 Hz: {noise_rms * 1e6:.6g} uVrms")
 
-    # THD bisection
+    # THD search
     count = 0
 
     def thd_at(amplitude_mvpp):
@@ -55,7 +55,9 @@ def dynamic_range(values, report=print, command="ngspice"):
         report(f"# transient {count}: {amplitude_mvpp:.6g} mVpp gives {percent:.6g}% THD")
         return percent
 
-    crossing = search.bisect_log(thd_at, THD_TARGET_PCT, *BRACKET_MVPP, TOLERANCE, MAX_TRANSIENTS)
+    # The THD row's 4 mVpp holds the low end below 1%, and 10 mVpp asks for
+    # +/- 0.5 V at the output, past its linear swing at every corner.
+    crossing = search.interpolate_log(thd_at, THD_TARGET_PCT, *BRACKET_MVPP, TOLERANCE, MAX_TRANSIENTS)
     input_rms = crossing.amplitude * 1e-3 / (2 * math.sqrt(2))
     return 20 * math.log10(input_rms / noise_rms), crossing.amplitude, noise_rms
 

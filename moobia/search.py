@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # search.py: bisection in log amplitude for a target crossing
 # ------------------------------------------------------------------------------
-"""Bisection on a log scale for the amplitude where a monotone function
-crosses a target value."""
+"""Searches on a log scale for the amplitude where a monotone function
+crosses a target value: plain bisection, and an interpolating search for
+positive functions that are nearly straight on log-log axes."""
 
 import math
 from dataclasses import dataclass, field
@@ -31,14 +32,19 @@ def evaluations_needed(low, high, tolerance):
     return count
 
 
-def bisect_log(function, target, low, high, tolerance, max_evaluations):
-    """Amplitude where function(amplitude) crosses target, within a relative
-    tolerance. Every call of function counts against max_evaluations."""
+def check_bracket(low, high, tolerance):
+    """The bracket ends in increasing order."""
     if not (math.isfinite(low) and math.isfinite(high) and low > 0 and high > 0 and low != high):
         raise SearchError(f"bracket {low:g} to {high:g} must be two different positive amplitudes")
     if not tolerance > 0:
         raise SearchError(f"tolerance {tolerance:g} must be positive")
-    low, high = min(low, high), max(low, high)
+    return min(low, high), max(low, high)
+
+
+def bisect_log(function, target, low, high, tolerance, max_evaluations):
+    """Amplitude where function(amplitude) crosses target, within a relative
+    tolerance. Every call of function counts against max_evaluations."""
+    low, high = check_bracket(low, high, tolerance)
     needed = evaluations_needed(low, high, tolerance)
     if needed > max_evaluations:
         raise SearchError(f"bracket {low:g} to {high:g} needs {needed} evaluations for a tolerance of "
@@ -74,4 +80,69 @@ def bisect_log(function, target, low, high, tolerance, max_evaluations):
             low, low_offset = middle, middle_offset
         else:
             high = middle
+    return Crossing(math.sqrt(low * high), low, high, evaluations)
+
+
+def interpolate_log(function, target, low, high, tolerance, max_evaluations):
+    """Amplitude where a positive function(amplitude) crosses target, within a
+    relative tolerance, by interpolation between the bracket ends on log-log
+    axes. Each new amplitude lies at least two tolerance steps inside the
+    bracket, so a good interpolation closes it with its next evaluation.
+    Where one end moves twice in a row, the other end's offset from the
+    target is halved for the next interpolation (the Illinois rule), so the
+    search cannot creep up on the crossing from one side. A search that
+    needs more than max_evaluations calls fails."""
+    low, high = check_bracket(low, high, tolerance)
+    if not (math.isfinite(target) and target > 0):
+        raise SearchError(f"target {target:g} must be positive")
+    if max_evaluations < 2:
+        raise SearchError(f"{max_evaluations} evaluations cannot hold both bracket ends")
+    evaluations = []
+
+    def value_at(amplitude):
+        if len(evaluations) == max_evaluations:
+            raise SearchError(f"no crossing of {target:g} within {max_evaluations} evaluations, "
+                              f"last bracket {low:g} to {high:g}")
+        value = function(amplitude)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise SearchError(f"value {value} at amplitude {amplitude:g} is not finite and positive")
+        evaluations.append((amplitude, value))
+        return value
+
+    # bracket ends
+    low_value = value_at(low)
+    high_value = value_at(high)
+    for amplitude, value in ((low, low_value), (high, high_value)):
+        if value == target:
+            return Crossing(amplitude, amplitude, amplitude, evaluations)
+    if (low_value > target) == (high_value > target):
+        raise SearchError(f"no crossing of {target:g} between amplitude {low:g} (value {low_value:g}) "
+                          f"and {high:g} (value {high_value:g})")
+    rising = high_value > low_value
+
+    # interpolation of the log offsets from the target
+    step = (1 + tolerance) ** 2
+    low_offset, high_offset = math.log(low_value / target), math.log(high_value / target)
+    last_side = None
+    while high / low > step:
+        inner_low, inner_high = low * step, high / step
+        if inner_low > inner_high:
+            middle = math.sqrt(low * high)
+        else:
+            share = low_offset / (low_offset - high_offset)
+            middle = min(max(low * (high / low) ** share, inner_low), inner_high)
+        value = value_at(middle)
+        if value == target:
+            return Crossing(middle, middle, middle, evaluations)
+        offset = math.log(value / target)
+        below = (value < target) == rising
+        if below:
+            low, low_offset = middle, offset
+            if last_side is True:
+                high_offset /= 2
+        else:
+            high, high_offset = middle, offset
+            if last_side is False:
+                low_offset /= 2
+        last_side = below
     return Crossing(math.sqrt(low * high), low, high, evaluations)

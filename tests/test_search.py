@@ -49,9 +49,8 @@ def test_falling_function():
 def test_dynamic_range_settings_fit_the_budget():
     # THD rising as the cube of amplitude, 1% at 4 * 10^(1/3) mVpp
     function, calls = counted(lambda mvpp: 0.1 * (mvpp / 4) ** 3)
-    crossing = search.bisect_log(function, 1.0, 2.0, 40.0, 0.03, 8)
-    assert search.evaluations_needed(2.0, 40.0, 0.03) == 8
-    assert len(calls) <= 8
+    crossing = search.interpolate_log(function, dr.THD_TARGET_PCT, *dr.BRACKET_MVPP, dr.TOLERANCE, dr.MAX_TRANSIENTS)
+    assert len(calls) <= 4
     assert crossing.amplitude == pytest.approx(4 * 10 ** (1 / 3), rel=0.03)
 
 
@@ -85,6 +84,82 @@ def test_budget_too_small_runs_nothing():
 def test_bad_bracket(low, high):
     with pytest.raises(search.SearchError, match="bracket"):
         search.bisect_log(lambda amplitude: amplitude, 3.0, low, high, 1e-3, 20)
+
+
+# ------------------------------------------------------------------------------
+# Interpolating search
+# ------------------------------------------------------------------------------
+
+# THD from the 4 mVpp row to clipping: a gentle slope, then a knee near 6.5 mVpp
+def knee(mvpp):
+    return 0.05 * (mvpp / 2) ** 1.5 + (mvpp / 6.5) ** 12
+
+
+@pytest.mark.parametrize("function, target", [
+    (lambda amplitude: amplitude ** 2, 10.0),
+    (lambda amplitude: 1 / amplitude, 0.25),
+    (lambda amplitude: 1e-3 * math.exp(amplitude), 1.0),
+    (knee, 1.0),
+])
+def test_interpolation_brackets_the_crossing(function, target):
+    crossing = search.interpolate_log(function, target, 1.0, 40.0, 0.03, 12)
+    assert crossing.high / crossing.low <= 1.03 ** 2 * (1 + 1e-12)
+    assert (function(crossing.low) - target) * (function(crossing.high) - target) <= 0
+    assert crossing.amplitude == pytest.approx(math.sqrt(crossing.low * crossing.high), rel=1e-12)
+
+
+def test_interpolation_closes_on_a_knee():
+    function, calls = counted(knee)
+    crossing = search.interpolate_log(function, 1.0, *dr.BRACKET_MVPP, dr.TOLERANCE, dr.MAX_TRANSIENTS)
+    assert len(calls) <= 6
+    exact = search.bisect_log(knee, 1.0, 6.0, 7.0, 1e-6, 40).amplitude
+    assert crossing.amplitude == pytest.approx(exact, rel=0.03)
+
+
+@pytest.mark.parametrize("function, target, crossing_at", [
+    (lambda amplitude: 1e-3 * math.exp(amplitude), 1.0, math.log(1e3)),
+    (lambda amplitude: 1 - math.exp(-amplitude / 5), 0.9, 5 * math.log(10)),
+])
+def test_one_sided_approach_is_cut_short(function, target, crossing_at):
+    # Plain regula falsi creeps up on these crossings from one side in 11
+    # and 12 calls.
+    function, calls = counted(function)
+    crossing = search.interpolate_log(function, target, 1.0, 40.0, 0.03, 8)
+    assert crossing.low <= crossing_at <= crossing.high
+    assert len(calls) <= 8
+
+
+def test_interpolation_in_both_orders():
+    forward = search.interpolate_log(knee, 1.0, 4.0, 10.0, 0.03, 8)
+    backward = search.interpolate_log(knee, 1.0, 10.0, 4.0, 0.03, 8)
+    assert forward.amplitude == backward.amplitude
+
+
+def test_interpolation_keeps_to_its_budget():
+    function, calls = counted(knee)
+    with pytest.raises(search.SearchError, match="within 3 evaluations"):
+        search.interpolate_log(function, 1.0, 2.0, 40.0, 0.03, 3)
+    assert len(calls) == 3
+
+
+@pytest.mark.parametrize("target", [0.5, 2e4])
+def test_interpolation_without_crossing(target):
+    function, calls = counted(lambda amplitude: amplitude ** 2)
+    with pytest.raises(search.SearchError, match="no crossing"):
+        search.interpolate_log(function, target, 1.0, 100.0, 0.03, 8)
+    assert len(calls) == 2
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, None])
+def test_interpolation_needs_positive_values(value):
+    with pytest.raises(search.SearchError, match="not finite and positive"):
+        search.interpolate_log(lambda amplitude: value if amplitude > 5 else amplitude, 3.0, 1.0, 100.0, 0.03, 8)
+
+
+@pytest.mark.parametrize("target", [0.0, -1.0, math.inf])
+def test_interpolation_needs_a_positive_target(target):
+    with pytest.raises(search.SearchError, match="target"):
+        search.interpolate_log(lambda amplitude: amplitude, target, 1.0, 100.0, 0.03, 8)
 
 
 # ------------------------------------------------------------------------------
