@@ -49,6 +49,7 @@ BAND_HIGH_HZ         = 250.0
 SHAPE_HIGH_HZ        = 2e3
 NOMINAL_GAIN         = 100.0
 RECORD_STEP_S        = 1e-3
+RECORD_TOLERANCE_V   = 20e-9
 LONG_SKIP_S          = 2.0
 LINEAR_WINDOW_DB     = 1.0
 
@@ -84,13 +85,18 @@ echo "{source}_lp_hz = $&lp_edge"
 
 
 def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
-    """Two PWL files holding half of the differential record each."""
+    """Two PWL files holding half of the differential record each.
+
+    Every PWL corner is a breakpoint that ngspice steps short after, so the
+    sources keep only the points that a straight line cannot replace within
+    20 nV, which halves the transistor runs."""
     times, heart, offset, beats = ecg.record(duration_s, rate_bpm, RECORD_STEP_S, drift_volts)
     differential = heart + offset
+    kept = ecg.thin(times, differential / 2, RECORD_TOLERANCE_V)
     paths = []
     for side, sign, node in (("p", 1, "sp"), ("n", -1, "sn")):
         path = Path(folder) / f"{name}_{side}.inc"
-        ecg.write_pwl(path, f"v{node}", node, "0", times, sign * differential / 2)
+        ecg.write_pwl(path, f"v{node}", node, "0", times[kept], sign * differential[kept] / 2)
         paths.append(path)
     return paths, times, heart, beats
 

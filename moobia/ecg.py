@@ -131,6 +131,35 @@ def record(duration_s, rate_bpm, step_s=0.5e-3, drift_volts=50e-3, seed=1,
 # PWL source
 # ------------------------------------------------------------------------------
 
+def thin(times, volts, tolerance_volts):
+    """Indices of the points that a PWL source keeps so that the straight
+    line between two kept points passes within tolerance_volts of every
+    point dropped between them. Both ends are kept."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.size == 0 or volts.shape != times.shape:
+        raise ValueError(f"{times.size} times and {volts.size} values")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(volts)) or np.any(np.diff(times) <= 0):
+        raise ValueError("times and values must be finite, times strictly increasing")
+    if not (math.isfinite(tolerance_volts) and tolerance_volts > 0):
+        raise ValueError(f"tolerance {tolerance_volts} V: must be positive")
+
+    def chord_error(start, end):
+        inner = slice(start + 1, end)
+        slope = (volts[end] - volts[start]) / (times[end] - times[start])
+        chord = volts[start] + slope * (times[inner] - times[start])
+        return float(np.max(np.abs(chord - volts[inner]), initial=0.0))
+
+    kept, start = [0], 0
+    while start < times.size - 1:
+        end = start + 1
+        while end + 1 < times.size and chord_error(start, end + 1) <= tolerance_volts:
+            end += 1
+        kept.append(end)
+        start = end
+    return np.array(kept)
+
+
 def write_pwl(path, name, node_p, node_n, times, volts):
     """Write one ngspice PWL voltage source."""
     times = np.asarray(times, dtype=float)

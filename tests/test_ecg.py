@@ -142,3 +142,43 @@ def test_bad_pwl_fails(tmp_path, times, volts):
     with pytest.raises(ValueError):
         ecg.write_pwl(path, "vecg", "sp", "sn", times, volts)
     assert not path.exists()
+
+
+# ------------------------------------------------------------------------------
+# Thinned PWL points
+# ------------------------------------------------------------------------------
+
+def test_thin_ramp_keeps_its_ends():
+    times = np.linspace(0.0, 1.0, 101)
+    assert list(ecg.thin(times, 3e-3 * times, 1e-9)) == [0, 100]
+
+
+def test_thin_keeps_within_tolerance():
+    times, heart, offset, _ = ecg.record(4.0, 90, 1e-3, 20e-3)
+    volts = heart + offset
+    for tolerance in (1e-8, 1e-7):
+        kept = ecg.thin(times, volts, tolerance)
+        assert kept[0] == 0 and kept[-1] == times.size - 1 and np.all(np.diff(kept) > 0)
+        error = np.abs(np.interp(times, times[kept], volts[kept]) - volts)
+        assert tolerance / 10 < error.max() <= tolerance
+    assert ecg.thin(times, volts, 1e-7).size < ecg.thin(times, volts, 1e-8).size < times.size
+
+
+def test_thin_keeps_a_lone_corner():
+    times = np.arange(11.0)
+    volts = np.zeros(11)
+    volts[4] = 1.0
+    assert list(ecg.thin(times, volts, 0.01)) == [0, 3, 4, 5, 10]
+    assert list(ecg.thin(times[::-1] * -1, volts[::-1], 0.01)) == [0, 5, 6, 7, 10]
+
+
+@pytest.mark.parametrize("times, volts, tolerance", [
+    ([0.0, 1.0], [0.0], 1e-9),
+    ([0.0, 0.0, 1.0], [0.0, 1.0, 2.0], 1e-9),
+    ([0.0, 1.0], [0.0, math.nan], 1e-9),
+    ([0.0, 1.0], [0.0, 1.0], 0.0),
+    ([], [], 1e-9),
+])
+def test_bad_thin_input_fails(times, volts, tolerance):
+    with pytest.raises(ValueError):
+        ecg.thin(times, volts, tolerance)
