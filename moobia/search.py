@@ -87,7 +87,8 @@ def interpolate_log(function, target, low, high, tolerance, max_evaluations):
     """Amplitude where a positive function(amplitude) crosses target, within a
     relative tolerance, by interpolation between the bracket ends on log-log
     axes. Each new amplitude lies at least two tolerance steps inside the
-    bracket, so a good interpolation closes it with its next evaluation.
+    bracket, so a good interpolation closes it with its next evaluation,
+    and the crossing returned is interpolated within the last bracket.
     Where one end moves twice in a row, the other end's offset from the
     target is halved for the next interpolation (the Illinois rule), so the
     search cannot creep up on the crossing from one side. A search that
@@ -121,28 +122,29 @@ def interpolate_log(function, target, low, high, tolerance, max_evaluations):
     rising = high_value > low_value
 
     # interpolation of the log offsets from the target
+    def crossing_between(low_weight=1.0, high_weight=1.0):
+        low_offset = low_weight * math.log(low_value / target)
+        high_offset = high_weight * math.log(high_value / target)
+        return low * (high / low) ** (low_offset / (low_offset - high_offset))
+
     step = (1 + tolerance) ** 2
-    low_offset, high_offset = math.log(low_value / target), math.log(high_value / target)
+    low_weight = high_weight = 1.0
     last_side = None
     while high / low > step:
         inner_low, inner_high = low * step, high / step
         if inner_low > inner_high:
             middle = math.sqrt(low * high)
         else:
-            share = low_offset / (low_offset - high_offset)
-            middle = min(max(low * (high / low) ** share, inner_low), inner_high)
+            middle = min(max(crossing_between(low_weight, high_weight), inner_low), inner_high)
         value = value_at(middle)
         if value == target:
             return Crossing(middle, middle, middle, evaluations)
-        offset = math.log(value / target)
         below = (value < target) == rising
         if below:
-            low, low_offset = middle, offset
-            if last_side is True:
-                high_offset /= 2
+            low, low_value, low_weight = middle, value, 1.0
+            high_weight = high_weight / 2 if last_side is True else 1.0
         else:
-            high, high_offset = middle, offset
-            if last_side is False:
-                low_offset /= 2
+            high, high_value, high_weight = middle, value, 1.0
+            low_weight = low_weight / 2 if last_side is False else 1.0
         last_side = below
-    return Crossing(math.sqrt(low * high), low, high, evaluations)
+    return Crossing(crossing_between(), low, high, evaluations)

@@ -105,7 +105,12 @@ def test_interpolation_brackets_the_crossing(function, target):
     crossing = search.interpolate_log(function, target, 1.0, 40.0, 0.03, 12)
     assert crossing.high / crossing.low <= 1.03 ** 2 * (1 + 1e-12)
     assert (function(crossing.low) - target) * (function(crossing.high) - target) <= 0
-    assert crossing.amplitude == pytest.approx(math.sqrt(crossing.low * crossing.high), rel=1e-12)
+    assert crossing.low <= crossing.amplitude <= crossing.high
+
+
+def test_interpolated_crossing_of_a_power_law():
+    crossing = search.interpolate_log(lambda amplitude: 0.1 * (amplitude / 4) ** 3, 1.0, 4.0, 10.0, 0.03, 8)
+    assert crossing.amplitude == pytest.approx(4 * 10 ** (1 / 3), rel=1e-9)
 
 
 def test_interpolation_closes_on_a_knee():
