@@ -37,12 +37,13 @@ xadc sample adc_cap
 .option reltol=1e-4 method=gear
 .control
 save sample
-tran 1u 75m 0 5u
+tran 1u 50m 0 5u
 
-* sampled values before each track edge, after one settling period
+* sampled values before each track edge over one signal period, after one
+* settling period
 linearize v(sample)
 let index = 0
-while index < 200
+while index < 100
   let point = 25000 + index * 250 + 124
   let when = time[point]
   let value = v(sample)[point]
