@@ -555,7 +555,9 @@ a first-order low-pass with the midband gain. Two terms carry the stacks'
 asymmetry (section 3.4). The copy follows the output swing x through a
 restoring term that equals x while the slow swing s (below 5 Hz) sits below
 rest and saturates as s / sqrt(1 + (s / x_sat)^2) while it sits above, so a
-slow rising drift can outrun it (section 6.4).
+slow rising drift can outrun it (section 6.4). A fast swing about a raised
+slow level is restored by the slope of that law, (1 + (s / x_sat)^2)^(-3/2),
+as the stacks' incremental conductance falls with their level.
 The fast part of the swing (above 5 Hz) is rectified on top: the output mean
 follows its mean square times rectify, up to shift_max, with the high-pass
 time constant. A polynomial with a second and a third order term follows,
@@ -566,8 +568,8 @@ The model is continuous-time only and is compiled by OpenVAF (``make model``).
 
 ``benches/model.py`` fits it at each corner from transistor runs of the whole
 amplifier with the extracted OTA, as listed below. A parameter matched by
-bisection must reach the transistors' figure within its bracket, or the
-bench fails and prints no figure.
+bisection that reaches an end of its bracket keeps the nearer end, and its
+miss is printed for the model_fit row (15%).
 
 =================================  ==============================================================
 Parameter                          Fitted from
@@ -588,8 +590,8 @@ v_rest, i_supply                   operating point
 
 The row model_noise compares the model's own ``.noise`` with the
 transistors' over 1 Hz to 250 Hz at the output. The same bench runs two
-ten-second ECG records through the model, and two two-second records, one
-with each drift direction, through both the model and the transistors.
+ten-second ECG records, one with each drift direction, through both the
+model and the transistors.
 
 5.1 Failures and fixes
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -641,8 +643,8 @@ the two-second rising record.
 falling, the transistors' output sits about 30 mV above the model's (120 mV
 against 149 mV of excursion at tt). The stacks also rectify the ECG pulses
 around the operating point that the falling drift sets, which neither term
-carries. This stays listed in ``signoff/pending`` (row
-model_record_excursion).
+carries. The row model_record_excursion stayed open until the tapped
+stacks of section 6 brought the difference to 7.3% at most.
 
 **Folding polynomial.** With a3 below zero, the cubic turns back beyond its
 peak, and a large input step sent the output to the opposite limit. The
@@ -785,10 +787,13 @@ were weighed to remove the 1/UT and rejected.
 The conductance therefore keeps following 1/UT, and the window is closed by
 matching and by the ipr ratios (section 6.1). At the crossing corners the
 price shows. ff at 1.32 V and 0 C with bcs capacitors (ff_cold) puts the
-corner at 1.14 Hz with nominal devices, and fs_cold, sf_cold and ss at 27 C
-with bcs capacitors sit at 0.98 Hz to 0.99 Hz, where mismatch samples would
-pass 1 Hz (``signoff sim signoff/crossings.toml ac``). The crossings
-configuration prints these figures, and ``signoff/pending`` lists the miss.
+corner at 1.14 Hz with nominal devices and at 1.071 Hz to 1.209 Hz over ten
+mismatch samples, and fs_cold, sf_cold and ss at 27 C with bcs capacitors
+sit at 0.98 Hz to 0.99 Hz (``signoff sim signoff/crossings.toml ac``). At
+tt, 1.2 V and 0 C six of ten samples pass 1 Hz, up to 1.055 Hz
+(``signoff sim signoff/moobia.toml ac --at temp=0 --samples 10``). The
+crossings configuration prints the nominal figures, and ``signoff/pending``
+lists the miss.
 Cold and bcs against hot and wcs spans 1.26 x 1.22 = 1.54 before process and
 mismatch, the whole of the 0.65 Hz to 1 Hz window, so only a conductance
 that does not follow 1/UT, referred to a voltage that does not follow the
@@ -852,7 +857,16 @@ that node to the stack's far end (``benches/leakage_op.inc``, written by
 no longer gives a verdict: under it the followers carry ten times their
 current, and one of its 80 ac runs (ss_hot, sample 8) fails the operating
 point, so hp_corner reads as an error rather than a miss. It stays listed
-in ``signoff/pending``. A second circuit fault comes with the tap:
+in ``signoff/pending``. Newton's first iterate diverges into NaN there, and
+every later method starts from it. Copies of that run converged with the
+stack gates guessed at vdd/2 + 0.03 V, + 0.09 V or + 0.12 V instead of
++ 0.06 V, with no gate guesses, or with ``noopiter``, and failed with
+``itl1`` at 50, 100 or 300 (ngspice on the run's deck). ``noopiter`` in
+the ac bench then converged sample 8 but failed ss_hot sample 3 under the
+fault and ss_cold sample 17 of the unfaulted amplifier (``signoff sim`` of
+the ac bench with 20 samples at the four corners, on copies). Which run
+fails moves with every change of the guesses or options, so none was
+kept. A second circuit fault comes with the tap:
 ``tests/faults/stack_untapped.patch`` returns PR_n to shifted instead of the
 tap, and the mean_shift row catches it (64.7 mV at tt and 52.5 mV at
 ss_hot against 35 mV, ``signoff sim`` of the thd bench on a patched copy).
@@ -867,5 +881,20 @@ saturation onto the slow swing (above) took the row from 21 points to
 an R wave could not move it, changed the rising record's R-wave error by
 less than 0.1 point at tt and ss_cold (-3.82% and -3.91% against -3.91% and
 -3.99%, ``signoff sim`` of the model bench on a copy), so it was not kept.
-With the first attempt of section 5.1 these are three recorded attempts,
-and the cause is not yet found.
+With the first attempt of section 5.1 these were three recorded attempts.
+The R-wave error held one value on every beat of the record (-1.54% on the
+transistors against -3.99% on the model at ss_cold), so it came from the
+level the rising drift holds the output at, about 108 mV above rest, and
+not from the drift's slope. There the stacks sit on the saturated side of
+their law, and their incremental conductance is lower than at rest
+(exp(-a k V / UT), about 0.6 with half of that level across PR_n at 0 C,
+against 0.57 for the fitted model's law at ss_cold). The R wave
+droops through the high-pass with that conductance. The model restored
+every fast swing with its conductance at rest, so its R waves drooped
+about 2.4 points more. The restoring term now takes the slope of the
+saturation law at the slow level for the fast swing (section 5), which
+adds no rectification of its own. The rising record's R-wave error became
+-1.53% against -1.55% at ss_cold, and the row model_record_r_wave is
+0.45, 0.45, 0.32 and 0.63 points at tt, ss_cold, ss_hot and ff_hot, now set
+by the falling record (``signoff sim signoff/moobia.toml model`` at each
+corner, OTA extracted).
