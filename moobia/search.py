@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# search.py: bisection in log amplitude for a target crossing
+# search.py: searches in log amplitude for a target crossing
 # ------------------------------------------------------------------------------
 """Searches on a log scale for the amplitude where a monotone function
 crosses a target value: plain bisection, and an interpolating search for

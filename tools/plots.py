@@ -77,7 +77,7 @@ def draw_thd(signoff, out):
         amplitude, percent = zip(*thd_points(signoff, corner))
         axes.loglog(amplitude, percent, marker="o", markersize=3, label=corner)
     axes.axhline(1.0, color="black", linewidth=0.6, linestyle="--")
-    axes.set_xticks([2, 3, 4, 5, 6, 8, 10, 20, 40])
+    axes.set_xticks([4, 5, 6, 7, 8, 10])
     axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("Differential input at 40 Hz (mVpp)")
