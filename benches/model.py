@@ -89,7 +89,7 @@ def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
 
     Every PWL corner is a breakpoint that ngspice steps short after, so the
     sources keep only the points that a straight line cannot replace within
-    20 nV, which halves the transistor runs."""
+    20 nV."""
     times, heart, offset, beats = ecg.record(duration_s, rate_bpm, RECORD_STEP_S, drift_volts)
     differential = heart + offset
     kept = ecg.thin(times, differential / 2, RECORD_TOLERANCE_V)
