@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import ecg, model, noise, record, search, thd  # noqa: E402
-from moobia.bench import (BenchError, command_main, frame, noise_deck, run_ngspice, run_ngspice_together,  # noqa: E402
-                          sine_deck, transient_deck, write_spiceinit)
+from moobia.bench import (BenchError, command_main, frame, noise_deck, run_ngspice, sine_deck,  # noqa: E402
+                          transient_deck, write_spiceinit)
 
 MODEL_OSDI           = ROOT / "build" / "model" / "moobia.osdi"
 F0_HZ                = 40.0
@@ -124,26 +124,11 @@ def record_figures(path, rest, heart_times, heart, beats, skip_s, linear_peak):
     return record.figures(times, out, rest, beats, reference, NOMINAL_GAIN, skip_s, linear_peak)
 
 
-def circuit_runs(values, folder, records, command):
-    """Every transistor run of the bench, the longest first, four ngspice
-    processes at a time, so that the bench takes little longer than its
-    longest run. Returns the wrdata path of each by run name."""
-    runs = [(f"circuit_{name}", record_deck(values, None, sources, RECORD_S, f"circuit_{name}.txt"),
-             f"circuit_{name}.txt") for name, (sources, *_) in records.items()]
-    for amplitude in FIT_MVPP + (LIMIT_MVPP,):
-        name = f"circuit_sine_{amplitude:g}"
-        runs.append((name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S), f"{name}.txt"))
-    runs += [("circuit_clip", sine_deck(values, CLIP_MVPP, "circuit_clip.txt", CLIP_STOP_S), "circuit_clip.txt"),
-             ("circuit_small_signal", small_signal_deck(values, None, "circuit_spectrum.txt"), "circuit_spectrum.txt"),
-             ("circuit_drift", drift_deck(values, None, "circuit_drift.txt"), "circuit_drift.txt")]
-    paths = run_ngspice_together(folder, runs, command)
-    return {name: path for (name, _, _), path in zip(runs, paths)}
-
-
-def fit(values, folder, paths, report):
+def fit(values, folder, report, command):
     """Parameters fitted from the transistor runs, the circuit's output noise
     over the band, its figures to match and its small-signal figures."""
-    spectrum = paths["circuit_small_signal"]
+    spectrum = run_ngspice(folder, "circuit_small_signal", small_signal_deck(values, None, "circuit_spectrum.txt"),
+                           "circuit_spectrum.txt", command)
     small = noise.read_figures(folder / "circuit_small_signal.log",
                        ["circuit_supply_ua", "circuit_rest_v", "circuit_gain_db", "circuit_hp_hz", "circuit_lp_hz"])
     frequency, inoise, onoise = noise.spectrum(spectrum)
@@ -157,7 +142,9 @@ def fit(values, folder, paths, report):
     rest = small["circuit_rest_v"]
     harmonics, shifts, circuit_thd = [], {}, {}
     for amplitude in FIT_MVPP + (LIMIT_MVPP,):
-        times, out = record.read_wrdata(paths[f"circuit_sine_{amplitude:g}"])
+        name = f"circuit_sine_{amplitude:g}"
+        path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S), f"{name}.txt", command)
+        times, out = record.read_wrdata(path)
         circuit_thd[amplitude] = thd.distortion(times, out, F0_HZ, PERIODS)[0]
         shifts[amplitude] = mean_shift(times, out, rest)
         report(f"# circuit at {amplitude:g} mVpp: THD {circuit_thd[amplitude]:.4g}%, mean shift {shifts[amplitude] * 1e3:.4g} mV")
@@ -167,7 +154,9 @@ def fit(values, folder, paths, report):
     a2, a3 = model.fit_polynomial(harmonics)
 
     # output limits from a clipped sine
-    times, out = record.read_wrdata(paths["circuit_clip"])
+    path = run_ngspice(folder, "circuit_clip", sine_deck(values, CLIP_MVPP, "circuit_clip.txt", CLIP_STOP_S),
+                       "circuit_clip.txt", command)
+    times, out = record.read_wrdata(path)
     times, out = thd.last_periods(times, out, F0_HZ, PERIODS)
     v_high, v_low = float(out.max()) - rest, rest - float(out.min())
     if not (v_high > 0 and v_low > 0):
@@ -180,7 +169,8 @@ def fit(values, folder, paths, report):
     model.check_monotonic(parameters)
 
     # rising drift
-    excursion = drift_excursion(*record.read_wrdata(paths["circuit_drift"]), rest)
+    path = run_ngspice(folder, "circuit_drift", drift_deck(values, None, "circuit_drift.txt"), "circuit_drift.txt", command)
+    excursion = drift_excursion(*record.read_wrdata(path), rest)
     report(f"# circuit under a {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s rising drift: {excursion * 1e3:.4g} mV "
            f"after {DRIFT_STOP_S:g} s")
     circuit = {"thd": circuit_thd, "shift": shifts, "drift": excursion}
@@ -285,10 +275,8 @@ def run(values, report, command="ngspice"):
     write_spiceinit(folder, values["SIGNOFF_HEADER"], [MODEL_OSDI])
     out = {}
 
-    # transistor runs and fit
-    records = {name: record_sources(folder, name, RECORD_S, rate, drift) for name, rate, drift in RECORDS}
-    paths = circuit_runs(values, folder, records, command)
-    parameters, circuit_noise, circuit, small = fit(values, folder, paths, report)
+    # fit
+    parameters, circuit_noise, circuit, small = fit(values, folder, report, command)
     clipped = parameters.v_low, parameters.v_high
     misses = {}
     parameters = fit_slow_and_fast(values, parameters, circuit, folder, report, command, misses)
@@ -332,13 +320,14 @@ def run(values, report, command="ngspice"):
     # ten-second records, transistors and model
     results = {"circuit": [], "model": []}
     for name, rate, drift in RECORDS:
-        sources, times, heart, beats = records[name]
+        sources, times, heart, beats = record_sources(folder, name, RECORD_S, rate, drift)
         both = {}
         for source in ("circuit", "model"):
+            output = f"{source}_{name}.txt"
+            dut = None if source == "circuit" else parameters
             rest = small["circuit_rest_v"] if source == "circuit" else parameters.v_rest
-            path = paths[f"circuit_{name}"] if source == "circuit" else run_ngspice(
-                folder, f"model_{name}", record_deck(values, parameters, sources, RECORD_S, f"model_{name}.txt"),
-                f"model_{name}.txt", command)
+            path = run_ngspice(folder, f"{source}_{name}", record_deck(values, dut, sources, RECORD_S, output),
+                               output, command)
             both[source] = record_figures(path, rest, times, heart, beats, LONG_SKIP_S, peak)
             results[source].append(both[source])
             report(f"# {source} {name}, {rate} beats a minute, offset drift {drift * 1e3:+g} mV: "

@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT        = Path(__file__).resolve().parent.parent
@@ -206,15 +205,6 @@ def run_ngspice(folder, name, text, output, command="ngspice"):
     if not result.is_file():
         raise BenchError(f"{name}: ngspice wrote no {output} (see {log})")
     return result
-
-
-def run_ngspice_together(folder, runs, command="ngspice", at_once=4):
-    """Run (name, text, output) decks, at_once ngspice processes at a time in
-    the order given, and return their wrdata paths in that order. The first
-    failure in that order is raised once every run has ended."""
-    with ThreadPoolExecutor(max_workers=at_once) as pool:
-        futures = [pool.submit(run_ngspice, folder, name, text, output, command) for name, text, output in runs]
-    return [future.result() for future in futures]
 
 
 # ------------------------------------------------------------------------------

@@ -281,54 +281,6 @@ def test_simulator_failure(tmp_path, capsys, mode, status, message):
     assert message in captured.err
 
 
-TOGETHER = '''#!{python}
-import re, sys, time
-from pathlib import Path
-deck = Path(sys.argv[-1]).read_text()
-name = Path(sys.argv[-1]).stem
-with open("spans.txt", "a") as spans:
-    spans.write(f"{{name}} start {{time.monotonic()}}\\n")
-time.sleep(0.4)
-if "fail" in deck:
-    print("Error: unknown subckt: xdut")
-else:
-    Path(re.search(r"^wrdata (\\S+)", deck, re.M)[1]).write_text(" time v(out)\\n 0 0\\n")
-with open("spans.txt", "a") as spans:
-    spans.write(f"{{name}} end {{time.monotonic()}}\\n")
-'''
-
-
-def most_at_once(path):
-    events = sorted((float(stamp), 1 if kind == "start" else -1) for _, kind, stamp in
-                    (line.split() for line in path.read_text().splitlines()))
-    running = most = 0
-    for _, change in events:
-        running += change
-        most = max(most, running)
-    return most
-
-
-def test_runs_together(tmp_path):
-    command = tmp_path / "fake_ngspice"
-    command.write_text(TOGETHER.format(python=sys.executable))
-    command.chmod(0o755)
-    runs = [(f"run{index}", f"* run {index}\nwrdata out{index}.txt\n", f"out{index}.txt") for index in range(5)]
-    paths = bench.run_ngspice_together(tmp_path, runs, str(command), at_once=2)
-    assert paths == [tmp_path / f"out{index}.txt" for index in range(5)]
-    assert most_at_once(tmp_path / "spans.txt") == 2
-
-
-def test_runs_together_fail_after_every_run(tmp_path):
-    command = tmp_path / "fake_ngspice"
-    command.write_text(TOGETHER.format(python=sys.executable))
-    command.chmod(0o755)
-    runs = [("first", "* fail\nwrdata a.txt\n", "a.txt"), ("second", "* fail\nwrdata b.txt\n", "b.txt"),
-            ("third", "* good\nwrdata c.txt\n", "c.txt")]
-    with pytest.raises(bench.BenchError, match="^first: .*unknown subckt"):
-        bench.run_ngspice_together(tmp_path, runs, str(command), at_once=1)
-    assert (tmp_path / "c.txt").is_file()
-
-
 def test_missing_environment(tmp_path, capsys):
     values = values_for(tmp_path)
     del values["SIGNOFF_NETLIST"]
