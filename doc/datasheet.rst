@@ -12,7 +12,8 @@ MOOBIA is a capacitively coupled amplifier for ECG and EEG electrodes on IHP
 SG13G2. Two 20 pF MIM capacitors couple the electrodes into a single-ended
 current-mirror OTA with a 200 fF feedback capacitor, so the midband gain is
 40 dB. Controlled pseudo-resistors set the DC level and a high-pass corner
-between 0.65 Hz and 1 Hz at every corner, and the OTA drives the 2 pF
+between 0.65 Hz and 1 Hz at the four sign-off corners (at 0 C with typical
+or bcs capacitors it passes 1 Hz, section 6), and the OTA drives the 2 pF
 sampling capacitor of an ADC directly. Each pseudo-resistor is a stack of
 eight sg13_hv_nmos pairs whose gates follow their middle nodes, and a replica
 loop sets the stack's conductance from a reference current derived from the
@@ -79,9 +80,9 @@ THD, 4 mVpp at 40 Hz, after 2 s       0.20%                 0.10% to 0.20%      
 Output mean shift at 4 mVpp, 1.5 s    33.2 mV               19.7 mV to 33.2 mV        at most 35 mV
 to 2 s
 Output peak at 4 mVpp, from vmid      242 mV                227 mV to 246 mV          none
-Dynamic range                         56.6 dB               55.9 dB to 57.2 dB        at least 50 dB
+Dynamic range                         56.4 dB               55.8 dB to 57.3 dB        at least 50 dB
 Supply current, ibias included        11.55 uA              tt only                   at most 14 uA
-Gain through the ADC sampler          40.09 dB              40.07 dB to 40.09 dB      39 dB to 41 dB
+Gain through the ADC sampler          40.09 dB              40.07 dB to 40.10 dB      39 dB to 41 dB
 Phase margin, switch closed and open  78.8 deg, 72.5 deg    at least 70.6 deg         at least 60 deg
 Replica loop phase margin             87.5 deg              83.4 deg to 88.7 deg      at least 60 deg
 Booster loop phase margin, worse      72.0 deg              62.5 deg to 73.4 deg      at least 60 deg
@@ -120,8 +121,8 @@ is shown below.
 .. image:: noise.png
 
 THD at 40 Hz against the differential input amplitude is shown below. The
-points are the transients of the dynamic-range search of the sign-off run
-(0.55 s each, OTA extracted). The distortion rises steeply above about
+points are the four to six transients of the dynamic-range search of the
+sign-off run (0.55 s each, OTA extracted). The distortion rises steeply above about
 6 mVpp, where the output mean, lifted by the stacks' rectification, meets
 the compression of the output stage. These transients stop before the mean
 has settled, while the THD row of section 4 is taken after 2 s.
@@ -194,8 +195,10 @@ The high-pass corner follows 1/UT, because the stack conductance is set by a
 reference current derived from the 1 uA bias current. At the specified
 corners the cold ones carry wcs capacitors and the hot ones bcs, so the
 corner stays within 0.675 Hz to 0.976 Hz. Where cold meets bcs capacitors
-(ff, 1.32 V, 0 C) it reaches 1.14 Hz with nominal devices, above the 1 Hz
-limit (``signoff/pending``).
+(ff, 1.32 V, 0 C) it reaches 1.14 Hz with nominal devices and 1.07 Hz to
+1.21 Hz over ten mismatch samples, and at tt, 1.2 V and 0 C six of ten
+samples lie above 1 Hz, up to 1.055 Hz (``signoff sim`` of the ac bench).
+Both are above the 1 Hz limit and listed in ``signoff/pending``.
 
 Before the stacks were tapped, the drift on one electrode moved the output
 by 193 mV to 283 mV within 2 s and a 4 mVpp input lifted its mean by 45 mV
@@ -216,10 +219,10 @@ fits are described in ``doc/design_notes.rst``, sections 5 and 6.4.
 
 The model bench fits it at each corner from transistor runs of the whole
 amplifier (OTA extracted) and then checks it against those runs. The fitted
-parameters of the sign-off run are listed below. At ff_hot no shift_max
-reaches the transistors' mean shift at 6 mVpp, which grows faster than the
-square of the amplitude there, so the bracket's end is kept and the model
-shifts 9.8% too little (model_fit row, at most 15%).
+parameters below are from ``signoff run signoff/moobia.toml``. At ff_hot no shift_max reaches the transistors' mean shift at
+6 mVpp, which grows faster than the square of the amplitude there, so the
+bracket's end is kept and the model shifts 9.8% too little (model_fit row,
+at most 15%).
 
 ==================================  ==========  ==========  ==========  ==========
 Parameter                           tt          ss_cold     ss_hot      ff_hot
@@ -231,29 +234,29 @@ white (nV/sqrt(Hz))                 44.5        39.0        50.7        54.1
 flicker at 1 Hz (nV/sqrt(Hz))       1438        1345        1473        1611
 a2 (1/V)                            -0.011      -0.007      -0.004      -0.011
 a3 (1/V^2)                          0.018       -0.029      -0.014      0.014
-x_sat (mV)                          179         159         196         241
+x_sat (mV)                          179         159         202         241
 rectify (1/V)                       1.69        1.29        0.94        1.35
 shift_max (mV)                      3460        181         188         10000
 v_rest (V)                          0.608       0.543       0.546       0.678
-v_low, v_high (mV)                  368, 380    328, 336    321, 331    358, 380
+v_low, v_high (mV)                  371, 383    328, 336    321, 331    358, 380
 ==================================  ==========  ==========  ==========  ==========
 
-The table below compares the model with the transistors at each corner. Each
-cell gives the model's figure, then the transistors'. The noise is the
-integrated output noise from 1 Hz to 250 Hz (model_noise row). The drift is
-the output excursion after 2 s of a rising 5 mV/s drift. The drift, the
-mean shift at 4 mVpp and 6 mVpp and the THD at 6 mVpp are matched by the
-fit, so they show the fit's residue.
+The table below compares the model with the transistors at each corner, in
+the same runs. Each cell gives the model's figure, then the transistors'.
+The noise is the integrated output noise from 1 Hz to 250 Hz (model_noise
+row). The drift is the output excursion after 2 s of a rising 5 mV/s drift.
+The drift, the mean shift at 4 mVpp and 6 mVpp and the THD at 6 mVpp are
+matched by the fit, so they show the fit's residue.
 
 ======================================  ==============  ==============  ==============  ==============
 Figure, model against transistors       tt              ss_cold         ss_hot          ff_hot
 ======================================  ==============  ==============  ==============  ==============
 Output noise error (limit 15%)          +3.8%           +3.3%           +2.1%           +4.1%
-Rising drift, 2 s                       101 / 101 mV    113 / 113 mV    138 / 137 mV    92 / 92 mV
-THD at 4 mVpp                           0.12 / 0.20%    0.08 / 0.15%    0.05 / 0.09%    0.13 / 0.19%
-THD at 6 mVpp                           0.44 / 0.41%    1.12 / 1.05%    0.72 / 0.69%    0.25 / 0.26%
+Rising drift, 2 s                       101 / 101 mV    113 / 113 mV    137 / 137 mV    92 / 92 mV
+THD at 4 mVpp                           0.13 / 0.20%    0.09 / 0.15%    0.05 / 0.09%    0.13 / 0.19%
+THD at 6 mVpp                           0.39 / 0.41%    1.13 / 1.05%    0.72 / 0.69%    0.26 / 0.26%
 Mean shift at 2 mVpp                    7.8 / 5.3 mV    5.7 / 6.0 mV    3.9 / 3.0 mV    6.2 / 1.7 mV
-Mean shift at 6 mVpp                    69.1 / 69.4 mV  39.7 / 40.4 mV  29.5 / 30.1 mV  56.2 / 62.4 mV
+Mean shift at 6 mVpp                    69.2 / 69.4 mV  39.6 / 40.4 mV  29.5 / 30.1 mV  56.2 / 62.4 mV
 ======================================  ==============  ==============  ==============  ==============
 
 7.1 ECG records
@@ -272,26 +275,29 @@ beats after the first 2 s. An output that moves between the PR segment and
 the R peak adds to this figure, so a fast drift also shows as R-wave error.
 The linear range is where the model's incremental gain stays within 1 dB of
 its value at rest, and the headroom is its smaller side less the
-excursion. The table below gives both records, each cell the model's figure
-and then the transistors'.
+excursion. The table below gives both records from the same runs, each cell
+the model's figure and then the transistors'.
 
 =========================================  ==============  ==============  ==============  ==============
 Figure, model against transistors          tt              ss_cold         ss_hot          ff_hot
 =========================================  ==============  ==============  ==============  ==============
-Rising record, excursion (mV)              194 / 195       205 / 207       232 / 234       185 / 186
-Rising record, R-wave error                -3.9 / -1.9%    -4.0 / -1.5%    -3.1 / -1.2%    -4.1 / -2.3%
+Rising record, excursion (mV)              196 / 195       208 / 207       232 / 234       186 / 186
+Rising record, R-wave error                -1.9 / -1.9%    -1.5 / -1.6%    -1.2 / -1.1%    -2.9 / -2.2%
 Falling record, excursion (mV)             128 / 119       132 / 125       153 / 147       126 / 121
-Falling record, R-wave error               -1.2 / -1.6%    -1.2 / -1.6%    -0.7 / -1.1%    -1.3 / -1.7%
-Linear range below, above rest (mV)        347, 358        306, 312        298, 309        337, 358
-Headroom, transistors (limit 0 mV)         152             98              65              150
+Falling record, R-wave error               -1.2 / -1.7%    -1.2 / -1.6%    -0.7 / -1.1%    -1.3 / -1.7%
+Linear range below, above rest (mV)        350, 360        306, 312        298, 309        337, 358
+Headroom, transistors (limit 0 mV)         155             98              65              150
 =========================================  ==============  ==============  ==============  ==============
 
 Both records stay inside the linear range at every corner on the
-transistors, with R-wave errors of 2.3% at most against the 10% row. The
-model follows the excursions within 7.3% (model_record_excursion), but in
-the rising record its R waves come out 1.8 to 2.4 points smaller than the
-transistors', against the 2-point row (model_record_r_wave, listed in
-``signoff/pending``).
+transistors, with R-wave errors of 2.2% at most against the 10% row. The
+model follows the excursions within 7.3% (model_record_excursion) and the
+R-wave errors within 0.65 points (model_record_r_wave, at most 2 points).
+While the rising drift holds the output about 0.1 V above rest, the stacks
+sit on the saturated side of their law, where their incremental
+conductance is lower, and the R waves droop less through the high-pass.
+The model restores a fast swing with the slope of its saturation law, so it
+follows that too.
 
 8. Changes from the original technique
 --------------------------------------
@@ -312,7 +318,7 @@ eight pairs                         keeps every pair near its small-signal condu
 Stack devices are sg13_hv_nmos      no stack node is a well, since an n-well leaks about 0.16 pA at 70 C,
 with driven gates                   and thick oxide draws no gate current into the stack
 Gates set by a replica loop         the conductance follows a reference current, not the threshold, so
-                                    the corner stays within 0.65 Hz to 1 Hz at the specified corners
+                                    the corner stays within 0.65 Hz to 1 Hz at the sign-off corners
 Inverting stack tapped at half     the substrate's body effect caps the stack's current when its
 the output swing                    nodes rise, so a stack that sees the whole swing could not carry a
                                     rising drift and rectified the signal

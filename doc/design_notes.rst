@@ -895,6 +895,81 @@ about 2.4 points more. The restoring term now takes the slope of the
 saturation law at the slow level for the fast swing (section 5), which
 adds no rectification of its own. The rising record's R-wave error became
 -1.53% against -1.55% at ss_cold, and the row model_record_r_wave is
-0.45, 0.45, 0.32 and 0.63 points at tt, ss_cold, ss_hot and ff_hot, now set
-by the falling record (``signoff sim signoff/moobia.toml model`` at each
-corner, OTA extracted).
+0.45, 0.45, 0.32 and 0.63 points at tt, ss_cold, ss_hot and ff_hot
+(``signoff sim signoff/moobia.toml model`` at each corner, OTA extracted),
+set by the falling record except at ff_hot, where the rising record's R
+waves still come out 0.63 points smaller on the model.
+
+7. Sign-off run time
+--------------------
+
+CI runs ``signoff run`` on the three configurations one after another, and
+aims at 30 minutes on eight cores. Before the changes below, the run of
+``signoff/moobia.toml`` took 1498 s (benches 1219 s, faults 279 s) and CI
+1962 s. signoff runs the benches' corners and samples side by side on the
+eight cores, so a configuration's time follows the CPU time of all its runs
+together, plus the tail of the runs that start last. The table below gives
+each bench's time at the four corners together, from the run folders of
+``signoff run signoff/moobia.toml`` after the changes, and the bench's time
+at tt before them (``signoff sim`` of that bench alone, with other runs
+sharing the machine).
+
+==============  ============  ==================  ==================
+Bench           Runs          Four corners (s)    tt before (s)
+==============  ============  ==================  ==================
+model           4             1756                605
+dr              4             1159                477
+power_up        4             946                 244
+function        4             732                 285
+thd             4             649                 155
+ac              84            519                 not measured
+drift           4             266                 68
+booster         4             187                 56
+step            4             144                 37
+loop            4             119                 52
+others          21            305                 10 to 27
+==============  ============  ==================  ==================
+
+Three changes brought the run of ``signoff/moobia.toml`` to 1283 s (benches
+922 s, faults 360 s).
+
+* The dynamic-range search interpolates THD against amplitude on log-log
+  axes (``moobia/search.py``) between 4 mVpp, the THD row's amplitude, and
+  10 mVpp, which asks for more swing than the output has. It needs four to
+  six transients where the bisection from 2 mVpp to 40 mVpp needed eight,
+  and it returns the crossing interpolated within its last bracket. The
+  dynamic range is 56.4 dB at tt against 56.6 dB from the bisection, whose
+  middle of the bracket lay 2% above the interpolated crossing there.
+* Every corner of a PWL source is a breakpoint, after which ngspice steps
+  short, so the ECG records' sources keep only the points that a straight
+  line cannot replace within 20 nV (4152 of 10001 in the 60 beats a minute
+  record). A transistor record at tt takes 110 s and 133 s in place of
+  189 s and 192 s, and the R-wave errors moved by 0.05 points at most.
+* The function bench samples one signal period after one settling period
+  (50 ms in place of 75 ms). The gain at tt is 40.0852 dB against
+  40.0849 dB, and the run takes 213 s in place of 285 s (``signoff sim`` at
+  tt).
+
+The planted faults start together after the benches, and each fault's runs
+take a share of the cores. The stack fault's four THD runs (149 s to 204 s)
+went two at a time, so they set that phase at 343 s to 360 s, against 279 s
+before.
+
+These were tried and dropped:
+
+* Benches listed longest first. The runs start in the order of the rows
+  that use them, the locked rows first, so the model bench still started
+  447 s into the run.
+* The stack fault listed first. Its THD runs still went two at a time
+  (faults 346 s).
+* The model bench's transistor runs four at a time. At the four corners
+  that makes sixteen processes beside signoff's own eight, power_up runs
+  took 467 s in place of 240 s, and the benches 952 s against 922 s.
+* THD transients with 100 us steps (``signoff sim`` of a copy of the THD
+  bench at the four corners, 80 s to 117 s a run). THD moved by 0.4% to 4%
+  of itself, and the mean shift at tt fell from 33.18 mV to 32.64 mV. The
+  20 us and 50 us runs of section 5.1 show the shift rising as the step
+  falls, so the longer step would flatter that row.
+
+The power_up bench keeps its 60 s at 1 ms steps, since longer steps let one
+divergent Newton step end the run (section 3.4).

@@ -5,7 +5,8 @@ SG13G2, made to sit beside the ADC of a wearable patch chip. It gives 40 dB of
 gain from a 1.08 V to 1.32 V supply over 0 C to 70 C. Controlled
 pseudo-resistors, stacks of sg13_hv_nmos pairs whose conductance a replica
 loop sets from a reference current, hold its high-pass corner between
-0.65 Hz and 1 Hz. The inverting stack returns to a tap at half the output
+0.65 Hz and 1 Hz at the four sign-off corners, although it passes 1 Hz at
+0 C with typical or bcs capacitors. The inverting stack returns to a tap at half the output
 swing, so it carries a 5 mV/s electrode drift in either direction.
 
 ## 1. Block diagram
@@ -66,10 +67,10 @@ limit.
 | lp_corner | transistors | at least 1 kHz | 15.3 kHz | 11.7 kHz, ss_hot | met |
 | noise | transistors | at most 4 uVrms | 3.45 uVrms | 3.88 uVrms, ff_hot | met |
 | thd | transistors | at most 1% | 0.20% | 0.20%, tt | met |
-| dynamic_range | transistors | at least 50 dB | 56.6 dB | 55.9 dB, ss_hot | met |
+| dynamic_range | transistors | at least 50 dB | 56.4 dB | 55.8 dB, ss_hot | met |
 | supply_current | transistors | at most 14 uA | 11.55 uA | tt only | met |
 | function_tt | transistors | 39 dB to 41 dB | 40.085 dB | tt only | met |
-| function | transistors | 39 dB to 41 dB | 40.085 dB | 40.094 dB, ff_hot | met |
+| function | transistors | 39 dB to 41 dB | 40.085 dB | 40.096 dB, ff_hot | met |
 | stability | transistors | at least 60 deg | 72.5 deg | 70.6 deg, ff_hot | met |
 | replica_stability | transistors | at least 60 deg | 87.5 deg | 83.4 deg, ss_cold | met |
 | booster_stability | transistors | at least 60 deg | 72.0 deg | 62.5 deg, ff_hot | met |
@@ -82,10 +83,10 @@ limit.
 | step_recovery | transistors | at most 5 s | 1.74 s | 2.18 s, ss_hot | met |
 | stack_leakage | transistors | at most 10 mV | 0.34 mV | 2.55 mV, ff_hot | met |
 | pr_device | transistors | at least 0.1 pS | 42.2 pS | 36.9 pS, ss_hot | met |
-| record_headroom | transistors | at least 0 mV | 152 mV | 65 mV, ss_hot | met |
-| record_r_wave | transistors | at most 10% | 1.9% | 2.3%, ff_hot | met |
+| record_headroom | transistors | at least 0 mV | 155 mV | 65 mV, ss_hot | met |
+| record_r_wave | transistors | at most 10% | 1.9% | 2.2%, ff_hot | met |
 | model_record_excursion | model against transistors | at most 15% | 7.3% | 7.3%, tt | met |
-| model_record_r_wave | model against transistors | at most 2 points | 2.0 | 2.4, ss_cold | unmet, pending |
+| model_record_r_wave | model against transistors | at most 2 points | 0.47 | 0.65, ff_hot | met |
 | model_fit | model against transistors | at most 15% | 0% | 9.8%, ff_hot | met |
 | nef (stretch) | transistors | at most 5 | 7.35 | tt only | unmet |
 | psrr (stretch) | transistors | at least 60 dB | 80.4 dB | 80.4 dB, tt | met |
@@ -107,8 +108,10 @@ of headroom at ss_hot). Noise was then 2.92 uVrms at tt and 3.22 uVrms at
 ff_hot, and the supply current 11.37 uA.
 
 What is not met is listed with its reason in `signoff/pending`, which CI
-prints: the model's R-wave agreement in the rising record, the high-pass
-corner at the cold crossings with bcs capacitors, and the stretch row nef.
+prints: the high-pass corner at the cold crossings (above 1 Hz at 0 C with
+typical and bcs capacitors), the replica fault, which fails the operating
+point in one of its 80 ac runs and so gives no verdict, and the stretch row
+nef.
 The datasheet is `doc/datasheet.rst`, the design's failures and hazard runs
 are in `doc/design_notes.rst`, and the review findings with the run that
 covers each are in `doc/design_review.rst`.
