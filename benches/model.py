@@ -49,7 +49,7 @@ BAND_HIGH_HZ         = 250.0
 SHAPE_HIGH_HZ        = 2e3
 NOMINAL_GAIN         = 100.0
 RECORD_STEP_S        = 1e-3
-RECORD_TOLERANCE_V   = 20e-9
+RECORD_TOLERANCE_V   = 50e-9
 LONG_SKIP_S          = 2.0
 LINEAR_WINDOW_DB     = 1.0
 
@@ -89,7 +89,7 @@ def record_sources(folder, name, duration_s, rate_bpm, drift_volts):
 
     Every PWL corner is a breakpoint that ngspice steps short after, so the
     sources keep only the points that a straight line cannot replace within
-    20 nV."""
+    50 nV."""
     times, heart, offset, beats = ecg.record(duration_s, rate_bpm, RECORD_STEP_S, drift_volts)
     differential = heart + offset
     kept = ecg.thin(times, differential / 2, RECORD_TOLERANCE_V)
