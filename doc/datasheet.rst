@@ -122,9 +122,9 @@ is shown below.
 
 THD at 40 Hz against the differential input amplitude is shown below. The
 points are the four to six transients of the dynamic-range search of the
-sign-off run (0.55 s each, OTA extracted). The distortion rises steeply above about
-6 mVpp, where the output mean, lifted by the stacks' rectification, meets
-the compression of the output stage. These transients stop before the mean
+sign-off run (0.55 s each, OTA extracted). The distortion rises steeply
+above about 6 mVpp, where the output mean, lifted by the stacks'
+rectification, meets the compression of the output stage. These transients stop before the mean
 has settled, while the THD row of section 4 is taken after 2 s.
 
 .. image:: thd.png
@@ -219,10 +219,10 @@ fits are described in ``doc/design_notes.rst``, sections 5 and 6.4.
 
 The model bench fits it at each corner from transistor runs of the whole
 amplifier (OTA extracted) and then checks it against those runs. The fitted
-parameters below are from ``signoff run signoff/moobia.toml``. At ff_hot no shift_max reaches the transistors' mean shift at
-6 mVpp, which grows faster than the square of the amplitude there, so the
-bracket's end is kept and the model shifts 9.8% too little (model_fit row,
-at most 15%).
+parameters below are from ``signoff run signoff/moobia.toml``. At ff_hot
+no shift_max reaches the transistors' mean shift at 6 mVpp, which grows
+faster than the square of the amplitude there, so the bracket's end is kept
+and the model shifts 9.8% too little (model_fit row, at most 15%).
 
 ==================================  ==========  ==========  ==========  ==========
 Parameter                           tt          ss_cold     ss_hot      ff_hot
@@ -281,8 +281,8 @@ the model's figure and then the transistors'.
 =========================================  ==============  ==============  ==============  ==============
 Figure, model against transistors          tt              ss_cold         ss_hot          ff_hot
 =========================================  ==============  ==============  ==============  ==============
-Rising record, excursion (mV)              196 / 195       208 / 207       232 / 234       186 / 186
-Rising record, R-wave error                -1.9 / -1.9%    -1.5 / -1.6%    -1.2 / -1.1%    -2.9 / -2.2%
+Rising record, excursion (mV)              196 / 195       208 / 207       232 / 233       186 / 186
+Rising record, R-wave error                -1.9 / -1.9%    -1.5 / -1.6%    -1.2 / -1.1%    -2.9 / -2.3%
 Falling record, excursion (mV)             128 / 119       132 / 125       153 / 147       126 / 121
 Falling record, R-wave error               -1.2 / -1.7%    -1.2 / -1.6%    -0.7 / -1.1%    -1.3 / -1.7%
 Linear range below, above rest (mV)        350, 360        306, 312        298, 309        337, 358
@@ -290,9 +290,9 @@ Headroom, transistors (limit 0 mV)         155             98              65   
 =========================================  ==============  ==============  ==============  ==============
 
 Both records stay inside the linear range at every corner on the
-transistors, with R-wave errors of 2.2% at most against the 10% row. The
+transistors, with R-wave errors of 2.3% at most against the 10% row. The
 model follows the excursions within 7.3% (model_record_excursion) and the
-R-wave errors within 0.65 points (model_record_r_wave, at most 2 points).
+R-wave errors within 0.62 points (model_record_r_wave, at most 2 points).
 While the rising drift holds the output about 0.1 V above rest, the stacks
 sit on the saturated side of their law, where their incremental
 conductance is lower, and the R waves droop less through the high-pass.

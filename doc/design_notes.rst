@@ -894,11 +894,12 @@ every fast swing with its conductance at rest, so its R waves drooped
 about 2.4 points more. The restoring term now takes the slope of the
 saturation law at the slow level for the fast swing (section 5), which
 adds no rectification of its own. The rising record's R-wave error became
--1.53% against -1.55% at ss_cold, and the row model_record_r_wave is
-0.45, 0.45, 0.32 and 0.63 points at tt, ss_cold, ss_hot and ff_hot
-(``signoff sim signoff/moobia.toml model`` at each corner, OTA extracted),
-set by the falling record except at ff_hot, where the rising record's R
-waves still come out 0.63 points smaller on the model.
+-1.53% against -1.56% at ss_cold, and the row model_record_r_wave is
+0.50, 0.43, 0.31 and 0.62 points at tt, ss_cold, ss_hot and ff_hot
+(``signoff sim signoff/moobia.toml model`` at each corner, OTA extracted,
+with the record sources of section 7), set by the falling record except at
+ff_hot, where the rising record's R waves still come out 0.62 points
+smaller on the model.
 
 7. Sign-off run time
 --------------------
@@ -917,21 +918,24 @@ sharing the machine).
 ==============  ============  ==================  ==================
 Bench           Runs          Four corners (s)    tt before (s)
 ==============  ============  ==================  ==================
-model           4             1756                605
-dr              4             1159                477
-power_up        4             946                 244
-function        4             732                 285
-thd             4             649                 155
-ac              84            519                 not measured
-drift           4             266                 68
-booster         4             187                 56
-step            4             144                 37
-loop            4             119                 52
-others          21            305                 10 to 27
+model           4             1797                605
+dr              4             1133                477
+power_up        4             1043                244
+function        4             699                 285
+thd             4             686                 155
+ac              84            511                 not measured
+drift           4             316                 68
+booster         4             185                 56
+step            4             185                 37
+loop            4             112                 52
+others          21            336                 10 to 27
 ==============  ============  ==================  ==================
 
-Three changes brought the run of ``signoff/moobia.toml`` to 1283 s (benches
-922 s, faults 360 s).
+Three changes brought the run of ``signoff/moobia.toml`` to 1283 s to
+1315 s over two runs (benches 922 s and 940 s, faults 360 s and 374 s).
+The model bench, the longest, starts 443 s into the run, as the order of
+the locked rows allows, and ends the benches' phase, so that phase cannot
+end much before 900 s.
 
 * The dynamic-range search interpolates THD against amplitude on log-log
   axes (``moobia/search.py``) between 4 mVpp, the THD row's amplitude, and
@@ -942,18 +946,24 @@ Three changes brought the run of ``signoff/moobia.toml`` to 1283 s (benches
   middle of the bracket lay 2% above the interpolated crossing there.
 * Every corner of a PWL source is a breakpoint, after which ngspice steps
   short, so the ECG records' sources keep only the points that a straight
-  line cannot replace within 20 nV (4152 of 10001 in the 60 beats a minute
-  record). A transistor record at tt takes 110 s and 133 s in place of
-  189 s and 192 s, and the R-wave errors moved by 0.05 points at most.
+  line cannot replace within 50 nV (2842 of 10001 in the 60 beats a minute
+  record). The two transistor records at tt take 80 s and 104 s in place
+  of 189 s and 192 s (``signoff sim`` of the model bench at the four
+  corners side by side, before and after), and the R-wave errors moved by
+  0.05 points at most. At 20 nV they took 110 s and 133 s.
 * The function bench samples one signal period after one settling period
   (50 ms in place of 75 ms). The gain at tt is 40.0852 dB against
   40.0849 dB, and the run takes 213 s in place of 285 s (``signoff sim`` at
   tt).
 
 The planted faults start together after the benches, and each fault's runs
-take a share of the cores. The stack fault's four THD runs (149 s to 204 s)
-went two at a time, so they set that phase at 343 s to 360 s, against 279 s
+take a share of the cores. The stack fault's four THD runs (149 s to 214 s)
+went two at a time, so they set that phase at 343 s to 374 s, against 279 s
 before.
+
+In ``signoff/crossings.toml`` the THD and drift rows now come first, since
+the runs start in the order of the rows that use them. That run took 227 s
+against 262 s.
 
 These were tried and dropped:
 

@@ -6,8 +6,9 @@ gain from a 1.08 V to 1.32 V supply over 0 C to 70 C. Controlled
 pseudo-resistors, stacks of sg13_hv_nmos pairs whose conductance a replica
 loop sets from a reference current, hold its high-pass corner between
 0.65 Hz and 1 Hz at the four sign-off corners, although it passes 1 Hz at
-0 C with typical or bcs capacitors. The inverting stack returns to a tap at half the output
-swing, so it carries a 5 mV/s electrode drift in either direction.
+0 C with typical or bcs capacitors. The inverting stack returns to a tap at
+half the output swing, so it carries a 5 mV/s electrode drift in either
+direction.
 
 ## 1. Block diagram
 
@@ -84,9 +85,9 @@ limit.
 | stack_leakage | transistors | at most 10 mV | 0.34 mV | 2.55 mV, ff_hot | met |
 | pr_device | transistors | at least 0.1 pS | 42.2 pS | 36.9 pS, ss_hot | met |
 | record_headroom | transistors | at least 0 mV | 155 mV | 65 mV, ss_hot | met |
-| record_r_wave | transistors | at most 10% | 1.9% | 2.2%, ff_hot | met |
+| record_r_wave | transistors | at most 10% | 1.9% | 2.3%, ff_hot | met |
 | model_record_excursion | model against transistors | at most 15% | 7.3% | 7.3%, tt | met |
-| model_record_r_wave | model against transistors | at most 2 points | 0.47 | 0.65, ff_hot | met |
+| model_record_r_wave | model against transistors | at most 2 points | 0.50 | 0.62, ff_hot | met |
 | model_fit | model against transistors | at most 15% | 0% | 9.8%, ff_hot | met |
 | nef (stretch) | transistors | at most 5 | 7.35 | tt only | unmet |
 | psrr (stretch) | transistors | at least 60 dB | 80.4 dB | 80.4 dB, tt | met |
