@@ -51,8 +51,9 @@ module moobia_model(vdd, vss, inp, inn, out, ibias);
         // while the slow swing sits above rest, so the copy follows that side
         // at most as fast as a swing of x_sat would make it, and a rising
         // electrode drift can outrun the stacks. A fast swing about that
-        // level sees the saturation's slope, the stacks' smaller incremental
-        // conductance there; its rectification is left to the shift below.
+        // level sees the saturation's slope, as the stacks' incremental
+        // conductance is smaller there. Its rectification is left to the
+        // shift below.
         x         = gain * (V(source, vss) - V(lowpassed, vss));
         high_side = max(V(slow, vss), 0);
         spread    = 1 + (high_side / x_sat) * (high_side / x_sat);
