@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moobia import ecg, model, noise, record, search, thd  # noqa: E402
-from moobia.bench import (BenchError, command_main, frame, noise_deck, run_ngspice, sine_deck,  # noqa: E402
+from moobia.bench import (BenchError, command_main, frame, noise_deck, rest_deck, run_ngspice, sine_deck,  # noqa: E402
                           transient_deck, write_spiceinit)
 
 MODEL_OSDI           = ROOT / "build" / "model" / "moobia.osdi"
@@ -138,15 +138,24 @@ def fit(values, folder, report, command):
     circuit_noise = noise.band_rms(frequency, onoise, BAND_LOW_HZ, BAND_HIGH_HZ)
     gain = model.midband_gain(small["circuit_gain_db"], F0_HZ, small["circuit_hp_hz"], small["circuit_lp_hz"])
 
-    # polynomial from two amplitudes, limits from a third
+    # The stacks' leakage drops settle once the pins open, so the sines'
+    # mean shifts are taken against the same deck without signal.
     rest = small["circuit_rest_v"]
+    path = run_ngspice(folder, "circuit_rest", rest_deck(values, "circuit_rest.txt", SINE_STOP_S), "circuit_rest.txt",
+                       command)
+    times, out = record.read_wrdata(path)
+    settled = window_mean(times, out)
+    rest_drift = settled - float(out[0])
+    report(f"# circuit without signal: mean over the last periods {rest_drift * 1e3:.4g} mV from its start")
+
+    # polynomial from two amplitudes, limits from a third
     harmonics, shifts, circuit_thd = [], {}, {}
     for amplitude in FIT_MVPP + (LIMIT_MVPP,):
         name = f"circuit_sine_{amplitude:g}"
         path = run_ngspice(folder, name, sine_deck(values, amplitude, f"{name}.txt", SINE_STOP_S), f"{name}.txt", command)
         times, out = record.read_wrdata(path)
         circuit_thd[amplitude] = thd.distortion(times, out, F0_HZ, PERIODS)[0]
-        shifts[amplitude] = mean_shift(times, out, rest)
+        shifts[amplitude] = window_mean(times, out) - settled
         report(f"# circuit at {amplitude:g} mVpp: THD {circuit_thd[amplitude]:.4g}%, mean shift {shifts[amplitude] * 1e3:.4g} mV")
         if amplitude in FIT_MVPP:
             harmonics.append(model.signed_harmonics(times, out, F0_HZ, PERIODS))
@@ -173,7 +182,7 @@ def fit(values, folder, report, command):
     excursion = drift_excursion(*record.read_wrdata(path), rest)
     report(f"# circuit under a {DRIFT_VOLTS / DRIFT_STOP_S * 1e3:g} mV/s rising drift: {excursion * 1e3:.4g} mV "
            f"after {DRIFT_STOP_S:g} s")
-    circuit = {"thd": circuit_thd, "shift": shifts, "drift": excursion}
+    circuit = {"thd": circuit_thd, "shift": shifts, "drift": excursion, "rest_drift": rest_drift}
     return parameters, circuit_noise, circuit, small
 
 
@@ -182,9 +191,9 @@ def drift_excursion(times, out, rest):
     return float(np.max(np.abs(out - rest)))
 
 
-def mean_shift(times, out, rest):
-    """Output mean over the last periods against rest (V)."""
-    return float(np.mean(thd.last_periods(times, out, F0_HZ, PERIODS)[1])) - rest
+def window_mean(times, out):
+    """Output mean over the last periods (V)."""
+    return float(np.mean(thd.last_periods(times, out, F0_HZ, PERIODS)[1]))
 
 
 def match(name, measure, target, bracket, report, misses):
@@ -226,7 +235,7 @@ def sine_measure(values, trial, amplitude, figure, folder, command):
                            f"{name}.txt", command)
         times, out = record.read_wrdata(path)
         if figure == "shift":
-            return mean_shift(times, out, parameters.v_rest)
+            return window_mean(times, out) - parameters.v_rest
         return thd.distortion(times, out, F0_HZ, PERIODS)[0]
     return measure
 
@@ -311,7 +320,8 @@ def run(values, report, command="ngspice"):
         out[f"thd_circuit_{amplitude:g}mvpp_pct"] = circuit["thd"][amplitude]
         out[f"thd_model_{amplitude:g}mvpp_pct"] = thd.distortion(times, wave, F0_HZ, PERIODS)[0]
         out[f"shift_circuit_{amplitude:g}mvpp_mv"] = circuit["shift"][amplitude] * 1e3
-        out[f"shift_model_{amplitude:g}mvpp_mv"] = mean_shift(times, wave, parameters.v_rest) * 1e3
+        out[f"shift_model_{amplitude:g}mvpp_mv"] = (window_mean(times, wave) - parameters.v_rest) * 1e3
+    out["rest_drift_circuit_mv"] = circuit["rest_drift"] * 1e3
     low, high = model.linear_range(parameters, LINEAR_WINDOW_DB)
     peak = min(low, high)
     out["linear_low_mv"] = low * 1e3

@@ -77,7 +77,7 @@ High-pass corner                      0.86 Hz to 0.96 Hz    0.675 Hz to 0.976 Hz
 Low-pass corner                       15.3 kHz to 15.8 kHz  11.7 kHz to 15.8 kHz      at least 1 kHz
 Input noise, 1 Hz to 250 Hz           3.45 uVrms            3.22 uVrms to 3.88 uVrms  at most 4 uVrms
 THD, 4 mVpp at 40 Hz, after 2 s       0.20%                 0.10% to 0.20%            at most 1%
-Output mean shift at 4 mVpp, 1.5 s    33.2 mV               19.7 mV to 33.2 mV        at most 35 mV
+Output mean shift at 4 mVpp, 1.5 s    above 35 mV           not yet run               at most 35 mV
 to 2 s
 Output peak at 4 mVpp, from vmid      242 mV                227 mV to 246 mV          none
 Dynamic range                         56.4 dB               55.8 dB to 57.3 dB        at least 50 dB
@@ -150,8 +150,9 @@ vdd/2 +/- 0.2 V at every corner, which a 4 mVpp differential input fills.
 The stacks conduct more readily when their nodes sit below vref than above
 it, because all stack devices share the substrate and the body effect lowers
 the current of the devices that sit high. A 40 Hz signal is therefore partly
-rectified, and the output mean rises by 19.7 mV to 33.2 mV for a 4 mVpp
-input, settling with the high-pass time constant. For the same reason an
+rectified, and the output mean rises for a 4 mVpp input, settling with the
+high-pass time constant. At tt it rises by more than 35 mV against the rest
+without signal. For the same reason an
 electrode drift that drives the output upward (inn falling or inp rising) is
 the slow direction. The inverting stack returns to a tap at half the output
 swing, so it sees half of either effect, and the corner is held at 0.65 Hz
@@ -205,6 +206,21 @@ by 193 mV to 283 mV within 2 s and a 4 mVpp input lifted its mean by 45 mV
 to 69 mV. The first cut of this design used uncontrolled MOS-bipolar
 stacks, whose high-pass corner spread from 0.44 Hz at ff_hot to about
 0.1 uHz at ss_cold. These figures are kept in ``doc/design_notes.rst``.
+
+6.1 Simulation of the top level
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In ngspice the operating point of ``moobia`` needs the stack pins. Each
+stack node must be tied to its stack's far end for the operating point
+only, by ``benches/pins_ac.inc`` (1e30 H inductors) for AC and noise
+analyses and by ``benches/pins_tran.inc`` (switches that open within 1 ns)
+for transients. Both files carry the starting guesses as well and are
+written by ``make pins``. An ADC capacitor that floats behind an open
+switch must be held in the operating point, with the sampler's reset switch
+closed. Without the pins ngspice can settle on a state that no circuit
+holds, with a stack node below ground and the output near 46 mV, and an AC
+analysis run from it gives 1 dB to 8 dB of gain. A transient started there
+leaves that state within about 1 ms.
 
 7. Behavioural model
 --------------------
@@ -319,7 +335,7 @@ Stack devices are sg13_hv_nmos      no stack node is a well, since an n-well lea
 with driven gates                   and thick oxide draws no gate current into the stack
 Gates set by a replica loop         the conductance follows a reference current, not the threshold, so
                                     the corner stays within 0.65 Hz to 1 Hz at the sign-off corners
-Inverting stack tapped at half     the substrate's body effect caps the stack's current when its
+Inverting stack tapped at half      the substrate's body effect caps the stack's current when its
 the output swing                    nodes rise, so a stack that sees the whole swing could not carry a
                                     rising drift and rectified the signal
 Summing nodes sit Vshift below      the thick-oxide pair needs up to 0.66 V of source-gate voltage,

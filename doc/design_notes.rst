@@ -651,11 +651,12 @@ peak, and a large input step sent the output to the opposite limit. The
 polynomial now sees the swing clamped to 1.5 times the clipped swing, and
 the fit fails if the polynomial turns back within that reach.
 
-**THD transient length.** The THD transients of the model fit, of the THD
-bench and of the dynamic-range search run with a 50 us step in place of
-20 us. At tt and 4.23 mVpp the THD is 0.2626% against 0.2617% and the output
-mean shift 72.2 mV against 72.7 mV, while the run takes 53 s in place of
-128 s (own copies of one search transient, ngspice alone on one core).
+**THD transient length.** The THD transients of the model fit and of the
+dynamic-range search run with a 50 us step in place of 20 us (the THD bench
+with 100 us, section 6.4). At tt and 4.23 mVpp the THD is 0.2626% against
+0.2617% and the output mean shift 72.2 mV against 72.7 mV, while the run
+takes 53 s in place of 128 s (own copies of one search transient, ngspice
+alone on one core).
 
 6. Tapped pseudo-resistors
 --------------------------
@@ -727,7 +728,7 @@ Drift on either electrode, both ways (drift)    at most 200 mV        99.5 mV (f
                                                                       (ss_hot)
 sum_p against vref in the same runs             within 60 mV          27.6 mV (tt) to 31.3 mV (ss_hot)
 Tail source-drain voltage in the same runs      at least 0.19 V       0.247 V (ss_cold)
-Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         19.7 mV (ss_hot) to 33.2 mV (tt)
+Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         above 35 mV at tt
 PR_p against PR_n                               ratio 0.9 to 1.1      copies on one vpr line, 1.00
                                                                       nominal; mismatch sigma about
                                                                       2.4% (estimate from the kit's
@@ -871,6 +872,46 @@ kept. A second circuit fault comes with the tap:
 tap, and the mean_shift row catches it (64.7 mV at tt and 52.5 mV at
 ss_hot against 35 mV, ``signoff sim`` of the thd bench on a patched copy).
 
+**Rest of the mean shift.** The THD bench took the output's rest as
+v(out) at t = 0, the operating point that the pins hold. Once the pins
+open, the stacks' leakage drops settle with the high-pass time constant and
+move the output by themselves, 3.9 mV downward by 1.5 s to 2 s at tt. The
+row therefore subtracted that settling from the shift that the signal
+causes and read 33.2 mV where the shift is 37.1 mV. The model bench took its
+transistor mean shifts against the same pinned level. Both benches now run
+the same deck without signal over the same window, take the rest from it,
+and print its drift from the pinned start beside the shift (thd_rest_drift,
+model_rest_drift). The mean_shift row misses 35 mV at tt and is listed in
+``signoff/pending``, and the stack fault, which that row catches, cannot
+turn it from met to missed any more and is listed as well.
+
+The output level of either run moves with the time step by up to 1 mV, and
+not in one direction, because the error builds up over the slow settling.
+The rest at tt lay at 603.67, 603.16, 603.64, 602.72 and 603.43 mV at
+50 us, 100 us, 200 us, 500 us and 1 ms (ngspice on copies of the run deck
+without signal, 2 s each). Both runs therefore take one step, and their
+difference holds within 0.03 mV. At 50 us the two runs take twice the time
+of the one 50 us run before. At 100 us they take about that time, so the
+THD bench now runs at 100 us. The table below compares the two steps
+(``signoff sim`` of copies of the THD bench, OTA extracted).
+
+=========  ====================  ====================  ====================
+Corner     Mean shift (mV)       Drift without         THD (%)
+           50 us / 100 us        signal (mV)
+=========  ====================  ====================  ====================
+tt         37.06 / 37.03         -3.88 / -4.38         0.2003 / 0.1995
+ss_cold    28.94 / 28.91         -2.35 / -2.39         0.1579 / 0.1602
+ss_hot     23.03 / 23.03         -3.34 / -3.35         0.0995 / 0.0954
+ff_hot     32.59 / 32.57         -6.39 / -6.99         0.1856 / 0.1874
+=========  ====================  ====================  ====================
+
+THD moves by 4% of itself at most, against a row at 1%. The dynamic-range
+search and the model bench keep 50 us, since their transients are 0.55 s
+long and the search judges THD near 1%. ngspice's ``reset``, which the deck
+needs after ``alterparam``, drops the ``save`` list, so the first version
+of the deck saved every node in its second run. Each run now saves after
+its reset.
+
 **R waves of the model in the rising record.** In the ten-second record with
 the offset rising, the model's R waves come out 1.8 to 2.4 points smaller
 than the transistors' (for example -3.9% against -1.5% at ss_cold), while
@@ -977,9 +1018,10 @@ These were tried and dropped:
   took 467 s in place of 240 s, and the benches 952 s against 922 s.
 * THD transients with 100 us steps (``signoff sim`` of a copy of the THD
   bench at the four corners, 80 s to 117 s a run). THD moved by 0.4% to 4%
-  of itself, and the mean shift at tt fell from 33.18 mV to 32.64 mV. The
-  20 us and 50 us runs of section 5.1 show the shift rising as the step
-  falls, so the longer step would flatter that row.
+  of itself, and the mean shift at tt, then taken against the pinned start,
+  fell from 33.18 mV to 32.64 mV. Against the same deck without signal at
+  the same step the shift holds within 0.03 mV, so the THD bench now runs
+  at 100 us with that second run (section 6.4).
 
 The power_up bench keeps its 60 s at 1 ms steps, since longer steps let one
 divergent Newton step end the run (section 3.4).

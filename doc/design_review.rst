@@ -437,3 +437,12 @@ lists what it showed and what was done.
        the response below the corner raises. The stacks, not the rest,
        are over their share. The total holds the 4 uVrms row with 3% left
      - noise row at every corner
+   * - 47
+     - The mean shift was taken against the pinned operating point, which
+       the output leaves by 3.9 mV at tt as the leakage drops settle, so
+       the row read 33.2 mV for a 37.1 mV shift
+     - serious
+     - Rest from the same deck without signal, at the same step. The row
+       misses 35 mV at tt and is listed in signoff/pending
+     - thd bench (mean_shift, thd_rest_drift), model bench
+       (model_rest_drift)

@@ -132,8 +132,9 @@ wrdata {output} inoise_spectrum onoise_spectrum
 """
 
 
-def transient_deck(head, electrode, amplifier, sources, stop_s, step, output, saved="out", measures=""):
-    """A transient that writes v(out); step is the deck's text for it."""
+def transient_deck(head, electrode, amplifier, sources, stop_s, step, output, saved="out", measures="", before=""):
+    """A transient that writes v(out), after any control lines in before;
+    step is the deck's text for it."""
     return head + f"""
 {sources}
 xep sp inp {electrode}
@@ -146,7 +147,7 @@ xadc out adc_cap
 .control
 set wr_singlescale
 set wr_vecnames
-save {saved}
+{before}save {saved}
 tran {step} {stop_s:g} 0 {step}
 wrdata {output} v(out)
 {measures}.endc
@@ -154,33 +155,69 @@ wrdata {output} v(out)
 """
 
 
-def sine_deck(values, amplitude_mvpp, output, stop_s=0.55, parameters=None):
-    """The THD bench at another amplitude or length, on the transistors or,
-    with parameters, on the fitted model."""
-    side_peak_mv = amplitude_mvpp / 4
-    head, electrode, amplifier = frame(values, parameters, f"THD at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc")
-    sources = (f"* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset\n"
-               f"vsp sp 0 dc 25m  sin(25m {side_peak_mv:.9g}m 40)\n"
-               f"vsn sn 0 dc -25m sin(-25m -{side_peak_mv:.9g}m 40)")
-    if parameters is not None:
-        return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output)
+def sine_sources(amplitude_mvpp):
+    """Electrode sources of a differential sine, split evenly between the
+    sides, whose peak on each side is the parameter side_peak."""
+    return (f"* electrodes, {amplitude_mvpp:.6g} mVpp differential on 50 mV offset\n"
+            f".param side_peak={amplitude_mvpp / 4:.9g}m\n"
+            "vsp sp 0 dc 25m  sin(25m {side_peak} 40)\n"
+            "vsn sn 0 dc -25m sin(-25m {-side_peak} 40)")
 
-    # output mean and peak against vmid and rest, transistors only
+
+def sine_deck(values, amplitude_mvpp, output, stop_s=0.55, parameters=None, rest=False, step="50u"):
+    """The THD bench at another amplitude, length or step, on the
+    transistors or, with parameters, on the fitted model. With rest, a
+    transistor deck first runs without signal and prints the mean shift
+    against that run."""
+    head, electrode, amplifier = frame(values, parameters, f"THD at {amplitude_mvpp:.6g} mVpp", "pins_tran.inc")
+    sources = sine_sources(amplitude_mvpp)
+    if parameters is not None:
+        return transient_deck(head, electrode, amplifier, sources, stop_s, step, output)
+
+    # output mean and peak against vmid, transistors only
+    start = 0.75 * stop_s
     measures = f"""
 * The stacks rectify the swing, so the output mean settles with the
 * high-pass time constant (0.25 s at the lowest corner).
-meas tran out_rest find v(out) at=0
-meas tran out_mean avg v(out) from={0.75 * stop_s:g} to={stop_s:g}
+meas tran out_mean avg v(out) from={start:g} to={stop_s:g}
 meas tran out_peak max v(out) from={stop_s - 0.05:g} to={stop_s:g}
 meas tran vmid_end find v(xdut.xref.vmid) at={stop_s:g}
 let offset_mv = (out_mean - vmid_end) * 1000
 let peak_mv = (out_peak - vmid_end) * 1000
-let mean_shift_mv = (out_mean - out_rest) * 1000
 echo "offset_mv = $&offset_mv"
 echo "peak_mv = $&peak_mv"
+"""
+    if not rest:
+        return transient_deck(head, electrode, amplifier, sources, stop_s, step, output, "out xdut.xref.vmid", measures)
+
+    # reset drops the save list, so each run saves after its reset
+    before = f"""
+* rest without signal, at the same step
+alterparam side_peak=0
+reset
+save out
+tran {step} {stop_s:g} 0 {step}
+meas tran rest_start find v(out) at=0
+meas tran rest_mean avg v(out) from={start:g} to={stop_s:g}
+let rest_drift_mv = (rest_mean - rest_start) * 1000
+echo "rest_drift_mv = $&rest_drift_mv"
+set rest_plot = $curplot
+
+* with signal
+alterparam side_peak={amplitude_mvpp / 4:.9g}m
+reset
+"""
+    measures += """let mean_shift_mv = (out_mean - {$rest_plot}.rest_mean) * 1000
 echo "mean_shift_mv = $&mean_shift_mv"
 """
-    return transient_deck(head, electrode, amplifier, sources, stop_s, "50u", output, "out xdut.xref.vmid", measures)
+    return transient_deck(head, electrode, amplifier, sources, stop_s, step, output, "out xdut.xref.vmid", measures,
+                          before)
+
+
+def rest_deck(values, output, stop_s=0.55, step="50u"):
+    """The transistors' THD deck without signal."""
+    head, electrode, amplifier = frame(values, None, "rest without signal", "pins_tran.inc")
+    return transient_deck(head, electrode, amplifier, sine_sources(0.0), stop_s, step, output)
 
 
 # ------------------------------------------------------------------------------

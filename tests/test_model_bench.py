@@ -22,6 +22,9 @@ FAKE = Path(__file__).resolve().parent / "cases" / "model_ngspice.py"
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
+spec = importlib.util.spec_from_file_location("model_ngspice", FAKE)
+stand_in = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stand_in)
 
 CIRCUIT = {
     "gain": 100.0, "f_hp": 0.7, "f_lp": 15e3, "white": 2e-15, "flicker": 1e-12,
@@ -30,6 +33,7 @@ CIRCUIT = {
     "clip_mvpp": 16.0, "clip_low": 0.40, "clip_high": 0.35,
     "shift": {"2": 0.004, "4": 0.02, "6": 0.03},
     "drift_v": 0.12, "model_drift_v": 0.3, "drift_knee_v": 0.05,
+    "settle_v": -0.004, "settle_s": 0.25,
 }
 
 # Records: output baseline (V), factor on the first beat after the first
@@ -54,7 +58,7 @@ FIGURES = {
     "record_excursion_diff_pct", "record_r_error_diff_pct",
     "gain", "f_hp_hz", "f_lp_hz", "white_nv", "flicker_nv_1hz", "a2_per_v", "a3_per_v2", "x_sat_mv",
     "rectify_per_v", "shift_max_mv", "v_rest_v", "v_low_mv", "v_high_mv", "v_clip_low_mv", "v_clip_high_mv",
-    "i_supply_ua",
+    "i_supply_ua", "rest_drift_circuit_mv",
 }
 
 
@@ -189,6 +193,22 @@ def test_fitted_polynomial_limits_and_matches(bench):
     assert figures["rectify_per_v"] == pytest.approx(2 * CIRCUIT["shift"]["4"] / 0.2 ** 2, rel=0.03)
 
 
+def test_mean_shifts_against_the_settled_rest(bench):
+    order, folder, status, figures, text = bench
+    # the stand-in's output without signal over the last two periods
+    times = np.arange(10000, 11001) * 50e-6
+    settling = CIRCUIT["settle_v"] * (1 - np.exp(-times / CIRCUIT["settle_s"]))
+    assert figures["rest_drift_circuit_mv"] == pytest.approx(1e3 * float(np.mean(settling)), abs=1e-3)
+    assert figures["rest_drift_circuit_mv"] < -3
+
+    # the settling cancels, and the stand-in's shaped sine adds its own mean
+    for amplitude in (2, 4, 6):
+        x = CIRCUIT["gain"] * amplitude / 2 * 1e-3 * np.sin(2 * math.pi * 40 * times)
+        shaped = stand_in.clamp(x + CIRCUIT["a2"] * x ** 2 + CIRCUIT["a3"] * x ** 3, -CIRCUIT["v_low"], CIRCUIT["v_high"])
+        expected = CIRCUIT["shift"][str(amplitude)] + float(np.mean(shaped))
+        assert figures[f"shift_circuit_{amplitude}mvpp_mv"] == pytest.approx(1e3 * expected, abs=1e-3)
+
+
 def record_errors(order, gain):
     """Expected R-wave error of each record, transistors and model: the first
     beat after the skip time has the larger factor."""
@@ -295,7 +315,7 @@ def test_model_deck_uses_the_fitted_card(tmp_path):
     deck = decks.sine_deck(values, 4.0, "out.txt", parameters=parameters)
     assert parameters.card() in deck.splitlines()
     assert "ndut vdd 0 inp inn out ibias moobia_fit" in deck
-    assert "sin(25m 1m 40)" in deck
+    assert ".param side_peak=1m" in deck.splitlines()
     assert "xdut" not in deck
 
 

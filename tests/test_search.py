@@ -202,9 +202,39 @@ def test_deck_head(tmp_path):
 
 def test_thd_deck_is_the_thd_bench(tmp_path):
     values = bench.settings(values_for(tmp_path))
-    thd_bench = circuit_lines((ROOT / "benches" / "thd.sp").read_text())
-    assert circuit_lines(bench.sine_deck(values, 4.0, "out.txt", stop_s=2)) == thd_bench
-    assert "sin(25m 2.5m 40)" in bench.sine_deck(values, 10.0, "out.txt")
+    text = (ROOT / "benches" / "thd.sp").read_text()
+    step = re.search(r"^tran (\S+) 2 0 ", text, re.M)[1]
+    deck = bench.sine_deck(values, 4.0, "out.txt", stop_s=2, rest=True, step=step)
+    assert circuit_lines(deck) == circuit_lines(text)
+    assert ".param side_peak=1m" in text.splitlines()
+    assert ".param side_peak=2.5m" in bench.sine_deck(values, 10.0, "out.txt").splitlines()
+
+
+def test_sine_deck_rest_runs_first_without_signal(tmp_path):
+    values = bench.settings(values_for(tmp_path))
+    lines = circuit_lines(bench.sine_deck(values, 6.0, "out.txt", rest=True, step="20u"))
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[index] for index in runs] == ["tran 20u 0.55 0 20u"] * 2
+    assert lines[runs[0] - 3:runs[0]] == ["alterparam side_peak=0", "reset", "save out"]
+    assert lines[runs[1] - 3:runs[1]] == ["alterparam side_peak=1.5m", "reset", "save out xdut.xref.vmid"]
+    assert "meas tran rest_mean avg v(out) from=0.4125 to=0.55" in lines
+    assert "meas tran out_mean avg v(out) from=0.4125 to=0.55" in lines
+    assert "let mean_shift_mv = (out_mean - {$rest_plot}.rest_mean) * 1000" in lines[runs[1]:]
+
+
+def test_sine_deck_without_rest_prints_no_mean_shift(tmp_path):
+    values = bench.settings(values_for(tmp_path))
+    deck = bench.sine_deck(values, 4.0, "out.txt")
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 50u 0.55 0 50u"]
+    assert "mean_shift" not in deck and "alterparam" not in deck
+
+
+def test_rest_deck_has_no_signal(tmp_path):
+    values = bench.settings(values_for(tmp_path))
+    lines = bench.rest_deck(values, "rest.txt").splitlines()
+    assert ".param side_peak=0m" in lines
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 50u 0.55 0 50u"]
+    assert "wrdata rest.txt v(out)" in lines
 
 
 def test_noise_deck_is_the_noise_bench(tmp_path):
@@ -234,7 +264,7 @@ if "noise v(out)" in deck:
     text = " frequency inoise_spectrum onoise_spectrum\\n"
     text += "".join(f" {{f:.8e}} 5.0e-08 5.0e-06\\n" for f in rows)
 else:
-    peak = float(re.search(r"sin\\(25m (\\S+)m 40\\)", deck)[1]) * 4
+    peak = float(re.search(r"^\\.param side_peak=(\\S+)m$", deck, re.M)[1]) * 4
     distortion = 0.1 * (peak / 4) ** 3 / 100
     text = " time v(out)\\n"
     for step in range(7501):

@@ -104,7 +104,7 @@ def small_signal(deck, amplifier, circuit, output):
 def transient(deck, card, circuit, records, output):
     step, stop = (number(word) for word in re.search(r"^tran (\S+) (\S+)", deck, re.M).groups())
     rest = card["v_rest"] if card else circuit["rest_v"]
-    sine = re.search(r"^vsp sp 0 dc 25m\s+sin\(25m (\S+)m 40\)", deck, re.M)
+    sine = re.search(r"^\.param side_peak=(\S+)m$", deck, re.M)
     includes = re.findall(r"^\.include (\S+_[pn]\.inc)$", deck, re.M)
 
     if sine:
@@ -127,6 +127,9 @@ def transient(deck, card, circuit, records, output):
             out = rest + np.clip(y, -circuit["clip_low"], circuit["clip_high"])
         else:
             out = rest + shift + clamp(y, -low, high)
+        if not card and mvpp < circuit["clip_mvpp"]:
+            # leakage drops settling once the pins open
+            out = out + circuit["settle_v"] * (1 - np.exp(-times / circuit["settle_s"]))
     elif includes:
         # ECG record: the heart signal is the input less its known offset
         times, plus = read_pwl(includes[0])

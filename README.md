@@ -80,7 +80,7 @@ limit.
 | drift | transistors | at most 200 mV | 106 mV | 143 mV, ss_hot | met |
 | drift_cm | transistors | at most 60 mV | 27.6 mV | 31.3 mV, ss_hot | met |
 | drift_tail | transistors | at least 0.19 V | 0.364 V | 0.247 V, ss_cold | met |
-| mean_shift | transistors | at most 35 mV | 33.2 mV | 33.2 mV, tt | met |
+| mean_shift | transistors | at most 35 mV | above 35 mV | tt | unmet |
 | step_recovery | transistors | at most 5 s | 1.74 s | 2.18 s, ss_hot | met |
 | stack_leakage | transistors | at most 10 mV | 0.34 mV | 2.55 mV, ff_hot | met |
 | pr_device | transistors | at least 0.1 pS | 42.2 pS | 36.9 pS, ss_hot | met |
