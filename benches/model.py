@@ -140,7 +140,6 @@ def fit(values, folder, report, command):
 
     # The stacks' leakage drops settle once the pins open, so the sines'
     # mean shifts are taken against the same deck without signal.
-    rest = small["circuit_rest_v"]
     path = run_ngspice(folder, "circuit_rest", rest_deck(values, "circuit_rest.txt", SINE_STOP_S), "circuit_rest.txt",
                        command)
     times, out = record.read_wrdata(path)
@@ -162,7 +161,8 @@ def fit(values, folder, report, command):
             report("#   fundamental, second and third " + " ".join(f"{value:.6g}" for value in harmonics[-1]) + " V")
     a2, a3 = model.fit_polynomial(harmonics)
 
-    # output limits from a clipped sine
+    # output limits from a clipped sine, against the operating point
+    rest = small["circuit_rest_v"]
     path = run_ngspice(folder, "circuit_clip", sine_deck(values, CLIP_MVPP, "circuit_clip.txt", CLIP_STOP_S),
                        "circuit_clip.txt", command)
     times, out = record.read_wrdata(path)

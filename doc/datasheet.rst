@@ -76,10 +76,12 @@ Gain at 40 Hz                         40.08 dB to 40.10 dB  40.06 dB to 40.10 dB
 High-pass corner                      0.86 Hz to 0.96 Hz    0.675 Hz to 0.976 Hz      0.65 Hz to 1 Hz
 Low-pass corner                       15.3 kHz to 15.8 kHz  11.7 kHz to 15.8 kHz      at least 1 kHz
 Input noise, 1 Hz to 250 Hz           3.45 uVrms            3.22 uVrms to 3.88 uVrms  at most 4 uVrms
-THD, 4 mVpp at 40 Hz, after 2 s       0.20%                 0.10% to 0.20%            at most 1%
-Output mean shift at 4 mVpp, 1.5 s    above 35 mV           not yet run               at most 35 mV
+THD, 4 mVpp at 40 Hz, after 2 s       0.20%                 0.095% to 0.20%           at most 1%
+Output mean shift at 4 mVpp, 1.5 s    37.0 mV               23.0 mV to 37.0 mV        at most 35 mV
 to 2 s
-Output peak at 4 mVpp, from vmid      242 mV                227 mV to 246 mV          none
+Output mean without signal over the   -4.4 mV               -7.0 mV to -2.4 mV        none
+same window, from its pinned start
+Output peak at 4 mVpp, from vmid      242 mV                227 mV to 245 mV          none
 Dynamic range                         56.4 dB               55.8 dB to 57.3 dB        at least 50 dB
 Supply current, ibias included        11.55 uA              tt only                   at most 14 uA
 Gain through the ADC sampler          40.09 dB              40.07 dB to 40.10 dB      39 dB to 41 dB
@@ -98,6 +100,10 @@ Folded noise, 1 kS/s ADC              6.00 uVrms            at most 6.93 uVrms  
 Folded noise, 4 kS/s ADC              4.04 uVrms            at most 4.60 uVrms        none
 Output rest level against vmid        7.6 mV                2.8 mV to 18.2 mV         none
 ====================================  ====================  ========================  =====================
+
+The output mean shift is taken against the same transient without signal
+(section 6.1). It misses its 35 mV row at tt, which is listed in
+``signoff/pending``.
 
 The folded noise is the in-band noise, referred to the input, after ideal
 sampling at the ADC rate. It is an estimate from ``.noise``, because ngspice
@@ -150,11 +156,11 @@ vdd/2 +/- 0.2 V at every corner, which a 4 mVpp differential input fills.
 The stacks conduct more readily when their nodes sit below vref than above
 it, because all stack devices share the substrate and the body effect lowers
 the current of the devices that sit high. A 40 Hz signal is therefore partly
-rectified, and the output mean rises for a 4 mVpp input, settling with the
-high-pass time constant. At tt it rises by more than 35 mV against the rest
-without signal. For the same reason an
-electrode drift that drives the output upward (inn falling or inp rising) is
-the slow direction. The inverting stack returns to a tap at half the output
+rectified, and the output mean rises by 23.0 mV to 37.0 mV for a 4 mVpp
+input, settling with the high-pass time constant, and by 35.3 mV to 40.6 mV
+at six of the seven crossings of ``signoff/crossings.toml``. For the same
+reason an electrode drift that drives the output upward (inn falling or inp
+rising) is the slow direction. The inverting stack returns to a tap at half the output
 swing, so it sees half of either effect, and the corner is held at 0.65 Hz
 or more, where the stack carries the 110 fA of a 5 mV/s drift through 22 pF
 (Cin at wcs) at no more than 0.16 V of output swing.
@@ -203,9 +209,10 @@ Both are above the 1 Hz limit and listed in ``signoff/pending``.
 
 Before the stacks were tapped, the drift on one electrode moved the output
 by 193 mV to 283 mV within 2 s and a 4 mVpp input lifted its mean by 45 mV
-to 69 mV. The first cut of this design used uncontrolled MOS-bipolar
-stacks, whose high-pass corner spread from 0.44 Hz at ff_hot to about
-0.1 uHz at ss_cold. These figures are kept in ``doc/design_notes.rst``.
+to 69 mV, then measured from the pinned operating point. The first cut of
+this design used uncontrolled MOS-bipolar stacks, whose high-pass corner
+spread from 0.44 Hz at ff_hot to about 0.1 uHz at ss_cold. These figures
+are kept in ``doc/design_notes.rst``.
 
 6.1 Simulation of the top level
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -220,7 +227,10 @@ switch must be held in the operating point, with the sampler's reset switch
 closed. Without the pins ngspice can settle on a state that no circuit
 holds, with a stack node below ground and the output near 46 mV, and an AC
 analysis run from it gives 1 dB to 8 dB of gain. A transient started there
-leaves that state within about 1 ms.
+leaves that state within about 1 ms. A transient started from the pinned
+operating point leaves that point too, as the stacks' leakage drops settle
+with the high-pass time constant, so an output level is compared with the
+same transient without signal, not with the operating point.
 
 7. Behavioural model
 --------------------
@@ -235,10 +245,11 @@ fits are described in ``doc/design_notes.rst``, sections 5 and 6.4.
 
 The model bench fits it at each corner from transistor runs of the whole
 amplifier (OTA extracted) and then checks it against those runs. The fitted
-parameters below are from ``signoff run signoff/moobia.toml``. At ff_hot
-no shift_max reaches the transistors' mean shift at 6 mVpp, which grows
-faster than the square of the amplitude there, so the bracket's end is kept
-and the model shifts 9.8% too little (model_fit row, at most 15%).
+parameters below are from ``signoff run signoff/moobia.toml``. The
+transistors' mean shifts are taken against the same 0.55 s transient
+without signal, whose output moves by -2.2 mV to -6.1 mV from its pinned
+start over the last two periods (model_rest_drift). Every fitted figure is
+met within its tolerance at every corner (model_fit, 0%).
 
 ==================================  ==========  ==========  ==========  ==========
 Parameter                           tt          ss_cold     ss_hot      ff_hot
@@ -251,10 +262,10 @@ flicker at 1 Hz (nV/sqrt(Hz))       1438        1345        1473        1611
 a2 (1/V)                            -0.011      -0.007      -0.004      -0.011
 a3 (1/V^2)                          0.018       -0.029      -0.014      0.014
 x_sat (mV)                          179         159         202         241
-rectify (1/V)                       1.69        1.29        0.94        1.35
-shift_max (mV)                      3460        181         188         10000
+rectify (1/V)                       1.89        1.41        1.10        1.65
+shift_max (mV)                      982         168         163         5140
 v_rest (V)                          0.608       0.543       0.546       0.678
-v_low, v_high (mV)                  371, 383    328, 336    321, 331    358, 380
+v_low, v_high (mV)                  374, 385    331, 338    325, 335    369, 391
 ==================================  ==========  ==========  ==========  ==========
 
 The table below compares the model with the transistors at each corner, in
@@ -270,9 +281,10 @@ Figure, model against transistors       tt              ss_cold         ss_hot  
 Output noise error (limit 15%)          +3.8%           +3.3%           +2.1%           +4.1%
 Rising drift, 2 s                       101 / 101 mV    113 / 113 mV    137 / 137 mV    92 / 92 mV
 THD at 4 mVpp                           0.13 / 0.20%    0.09 / 0.15%    0.05 / 0.09%    0.13 / 0.19%
-THD at 6 mVpp                           0.39 / 0.41%    1.13 / 1.05%    0.72 / 0.69%    0.26 / 0.26%
-Mean shift at 2 mVpp                    7.8 / 5.3 mV    5.7 / 6.0 mV    3.9 / 3.0 mV    6.2 / 1.7 mV
-Mean shift at 6 mVpp                    69.2 / 69.4 mV  39.6 / 40.4 mV  29.5 / 30.1 mV  56.2 / 62.4 mV
+THD at 6 mVpp                           0.41 / 0.41%    1.10 / 1.05%    0.68 / 0.69%    0.27 / 0.26%
+Mean shift at 2 mVpp                    8.7 / 8.9 mV    6.2 / 8.3 mV    4.5 / 6.0 mV    7.6 / 7.8 mV
+Mean shift at 4 mVpp                    33.9 / 34.9 mV  22.2 / 25.9 mV  16.8 / 19.2 mV  30.6 / 30.9 mV
+Mean shift at 6 mVpp                    72.8 / 73.1 mV  41.7 / 42.7 mV  32.6 / 33.1 mV  68.4 / 68.5 mV
 ======================================  ==============  ==============  ==============  ==============
 
 7.1 ECG records
@@ -301,14 +313,14 @@ Rising record, excursion (mV)              196 / 195       208 / 207       232 /
 Rising record, R-wave error                -1.9 / -1.9%    -1.5 / -1.6%    -1.2 / -1.1%    -2.9 / -2.3%
 Falling record, excursion (mV)             128 / 119       132 / 125       153 / 147       126 / 121
 Falling record, R-wave error               -1.2 / -1.7%    -1.2 / -1.6%    -0.7 / -1.1%    -1.3 / -1.7%
-Linear range below, above rest (mV)        350, 360        306, 312        298, 309        337, 358
-Headroom, transistors (limit 0 mV)         155             98              65              150
+Linear range below, above rest (mV)        352, 363        308, 315        302, 313        348, 369
+Headroom, transistors (limit 0 mV)         157             101             69              161
 =========================================  ==============  ==============  ==============  ==============
 
 Both records stay inside the linear range at every corner on the
 transistors, with R-wave errors of 2.3% at most against the 10% row. The
-model follows the excursions within 7.3% (model_record_excursion) and the
-R-wave errors within 0.62 points (model_record_r_wave, at most 2 points).
+model follows the excursions within 7.2% (model_record_excursion) and the
+R-wave errors within 0.61 points (model_record_r_wave, at most 2 points).
 While the rising drift holds the output about 0.1 V above rest, the stacks
 sit on the saturated side of their law, where their incremental
 conductance is lower, and the R waves droop less through the high-pass.

@@ -728,7 +728,8 @@ Drift on either electrode, both ways (drift)    at most 200 mV        99.5 mV (f
                                                                       (ss_hot)
 sum_p against vref in the same runs             within 60 mV          27.6 mV (tt) to 31.3 mV (ss_hot)
 Tail source-drain voltage in the same runs      at least 0.19 V       0.247 V (ss_cold)
-Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         above 35 mV at tt
+Output mean shift, 4 mVpp, after 1.5 s (thd)    at most 35 mV         23.0 mV (ss_hot) to 37.0 mV (tt),
+                                                                      missed at tt
 PR_p against PR_n                               ratio 0.9 to 1.1      copies on one vpr line, 1.00
                                                                       nominal; mismatch sigma about
                                                                       2.4% (estimate from the kit's
@@ -869,21 +870,26 @@ the ac bench with 20 samples at the four corners, on copies). Which run
 fails moves with every change of the guesses or options, so none was
 kept. A second circuit fault comes with the tap:
 ``tests/faults/stack_untapped.patch`` returns PR_n to shifted instead of the
-tap, and the mean_shift row catches it (64.7 mV at tt and 52.5 mV at
-ss_hot against 35 mV, ``signoff sim`` of the thd bench on a patched copy).
+tap, and the mean_shift row catches it (70.4 mV at tt and 57.0 mV at
+ss_hot against 35 mV, ``signoff run`` of the fault). Since the row misses
+at tt without the fault too, signoff gives no verdict on it, and it is
+listed in ``signoff/pending``.
 
 **Rest of the mean shift.** The THD bench took the output's rest as
 v(out) at t = 0, the operating point that the pins hold. Once the pins
 open, the stacks' leakage drops settle with the high-pass time constant and
-move the output by themselves, 3.9 mV downward by 1.5 s to 2 s at tt. The
-row therefore subtracted that settling from the shift that the signal
+move the output by themselves, 3.9 mV downward by 1.5 s to 2 s at tt
+(50 us steps, as the bench then ran). The row therefore subtracted that settling from the shift that the signal
 causes and read 33.2 mV where the shift is 37.1 mV. The model bench took its
 transistor mean shifts against the same pinned level. Both benches now run
 the same deck without signal over the same window, take the rest from it,
 and print its drift from the pinned start beside the shift (thd_rest_drift,
-model_rest_drift). The mean_shift row misses 35 mV at tt and is listed in
-``signoff/pending``, and the stack fault, which that row catches, cannot
-turn it from met to missed any more and is listed as well.
+model_rest_drift). The mean_shift row is 37.0 mV at tt and 23.0 mV to
+32.6 mV at the other corners (``signoff run signoff/moobia.toml``), and the
+crossings configuration prints 35.3 mV to 40.6 mV at six of its seven
+corners. The row misses at tt and is listed in ``signoff/pending``. The
+stack fault, which that row catches, then gives no verdict and is listed
+as well.
 
 The output level of either run moves with the time step by up to 1 mV, and
 not in one direction, because the error builds up over the slow settling.
@@ -1022,6 +1028,17 @@ These were tried and dropped:
   fell from 33.18 mV to 32.64 mV. Against the same deck without signal at
   the same step the shift holds within 0.03 mV, so the THD bench now runs
   at 100 us with that second run (section 6.4).
+
+The THD bench now runs twice, without and with signal (section 6.4), at
+100 us steps. On the machine where the steps were compared, its two runs
+took 415 s to 507 s a corner at 100 us and 740 s to 854 s at 50 us
+(``signoff sim`` of copies, eight runs at once). There the whole of CI
+took 3173 s, with the moobia benches at 1973 s, its faults at 673 s and
+the crossings at 383 s. That machine ran the model bench about 2.4 times
+slower than the one behind the table above (1049 s to 1152 s a corner,
+``signoff sim`` of the four corners at once, against 1797 s for the four
+corners together there), so the two sets of times cannot be compared one
+to one.
 
 The power_up bench keeps its 60 s at 1 ms steps, since longer steps let one
 divergent Newton step end the run (section 3.4).

@@ -80,15 +80,15 @@ limit.
 | drift | transistors | at most 200 mV | 106 mV | 143 mV, ss_hot | met |
 | drift_cm | transistors | at most 60 mV | 27.6 mV | 31.3 mV, ss_hot | met |
 | drift_tail | transistors | at least 0.19 V | 0.364 V | 0.247 V, ss_cold | met |
-| mean_shift | transistors | at most 35 mV | above 35 mV | tt | unmet |
+| mean_shift | transistors | at most 35 mV | 37.0 mV | 37.0 mV, tt | unmet |
 | step_recovery | transistors | at most 5 s | 1.74 s | 2.18 s, ss_hot | met |
 | stack_leakage | transistors | at most 10 mV | 0.34 mV | 2.55 mV, ff_hot | met |
 | pr_device | transistors | at least 0.1 pS | 42.2 pS | 36.9 pS, ss_hot | met |
-| record_headroom | transistors | at least 0 mV | 155 mV | 65 mV, ss_hot | met |
+| record_headroom | transistors | at least 0 mV | 157 mV | 69 mV, ss_hot | met |
 | record_r_wave | transistors | at most 10% | 1.9% | 2.3%, ff_hot | met |
-| model_record_excursion | model against transistors | at most 15% | 7.3% | 7.3%, tt | met |
-| model_record_r_wave | model against transistors | at most 2 points | 0.50 | 0.62, ff_hot | met |
-| model_fit | model against transistors | at most 15% | 0% | 9.8%, ff_hot | met |
+| model_record_excursion | model against transistors | at most 15% | 7.2% | 7.2%, tt | met |
+| model_record_r_wave | model against transistors | at most 2 points | 0.51 | 0.61, ff_hot | met |
+| model_fit | model against transistors | at most 15% | 0% | 0%, every corner | met |
 | nef (stretch) | transistors | at most 5 | 7.35 | tt only | unmet |
 | psrr (stretch) | transistors | at least 60 dB | 80.4 dB | 80.4 dB, tt | met |
 
@@ -102,14 +102,17 @@ prints the high-pass corner there.
 ![OTA layout](doc/ota_layout.png)
 
 Before the inverting stack was tapped, the same run gave a drift of 201 mV
-at tt and 283 mV at ss_hot, a mean shift of 45 mV to 69 mV at 4 mVpp, and a
+at tt and 283 mV at ss_hot, a mean shift of 45 mV to 69 mV at 4 mVpp (from
+the pinned operating point), and a
 high-pass corner of 0.52 Hz to 0.92 Hz, with the ten-second records through
 the model alone leaving the linear range at tt, ss_cold and ss_hot (-48 mV
 of headroom at ss_hot). Noise was then 2.92 uVrms at tt and 3.22 uVrms at
 ff_hot, and the supply current 11.37 uA.
 
 What is not met is listed with its reason in `signoff/pending`, which CI
-prints: the high-pass corner at the cold crossings (above 1 Hz at 0 C with
+prints: the mean shift at 4 mVpp (37.0 mV at tt against the same transient
+without signal, limit 35 mV), the stack fault, which that row can no longer
+judge, the high-pass corner at the cold crossings (above 1 Hz at 0 C with
 typical and bcs capacitors), the replica fault, which fails the operating
 point in one of its 80 ac runs and so gives no verdict, and the stretch row
 nef.
