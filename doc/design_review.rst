@@ -438,11 +438,8 @@ lists what it showed and what was done.
        are over their share. The total holds the 4 uVrms row with 3% left
      - noise row at every corner
    * - 47
-     - The mean shift was taken against the pinned operating point, which
-       the output leaves by 3.9 mV at tt as the leakage drops settle, so
-       the row read 33.2 mV for a 37.1 mV shift
+     - Mean shift taken from the pinned start, which the output leaves by
+       3.9 mV at tt, so 37.1 mV read as 33.2 mV
      - serious
-     - Rest from the same deck without signal, at the same step. The row
-       misses 35 mV at tt and is listed in signoff/pending
-     - thd bench (mean_shift, thd_rest_drift), model bench
-       (model_rest_drift)
+     - Rest from the deck without signal. Row listed pending
+     - thd bench, model bench
